@@ -1,0 +1,95 @@
+* poplar-sense: bias -- cascoded mirror of ibias, replica bias for vbp, filtered bias lines
+*
+* Hand-written. One 10 uA reference current flows into `ibias`; everything here is a ratio of
+* it. Outputs:
+*   vbn, vbnc : gate and cascode gate of the TIA's and replica's nMOS loads (core: 26 x the
+*               2-finger reference, 260 uA; replica 6.5 x, 65 uA).
+*   vbp       : common gate of MA/MB. From a diode-connected 1:20 copy of the core's MA/MB
+*               stack whose n-well is held at vdd - Vf (Vf = 10 uA x 20 kOhm rppd, about
+*               0.2 V, +-10 % with the resistor, nearly flat in temperature), so the core's loop
+*               settles with its wells, `in`, at vdd - Vf at every corner.
+*   vbn_dac, vbp_ped : references for the DAC's sinks and its pedestal, to the DAC cell's contract.
+* vbp and vbn reach the core through RC filters (rppd + cap_cmim, returned to vdd and vss) so
+* that the bias lines add little noise at 1 MHz; a kit-MOS switch shorts each filter resistor
+* while rst_n is low, for a fast start-up, and opens at its rise.
+
+.subckt bias vdd vss ibias rst_n vbp vbn vbnc vbp_ped vbn_dac
+
+* ---- nMOS reference: low-voltage cascode mirror ------------------------------------------
+* Unit: 8u/2u finger. The reference is 2 fingers at 10 uA; its gate is the input node itself
+* (wide-swing connection: the input current enters the cascode's drain), so vbn is filtered from ibias.
+xmn0  nr0   ibias vss   vss  sg13_lv_nmos w=16u l=2u ng=2
+xmc0  ibias vbnc  nr0   vss  sg13_lv_nmos w=16u l=0.5u ng=2
+* Cascode gate: a long diode (2u/8u) at 5 uA sits about 0.2 V above the cascode's own Vgs, so
+* the reference and load bottoms see Vds of about 0.15 to 0.2 V, as in the core.
+xmbc  vbnc  vbnc  vss  vss  sg13_lv_nmos w=2u l=8u ng=1
+
+* ---- pMOS mirror: sources for the diode-connected references ------------------------------
+* A 2-finger sink at 10 uA feeds a pMOS diode of 8 fingers of 2u/2u (1.25 uA a finger); copies
+* of it source 5 uA into the cascode-gate diode and 1.25 uA into the DAC's reference.
+xmn1  np1   ibias vss   vss  sg13_lv_nmos w=16u l=2u ng=2
+xmc1  vpm   vbnc  np1   vss  sg13_lv_nmos w=16u l=0.5u ng=2
+xmp0  vpm   vpm   vdd   vdd  sg13_lv_pmos w=16u l=2u ng=8
+xmp1  vbnc  vpm   vdd   vdd  sg13_lv_pmos w=8u l=2u ng=4
+
+* ---- well level: vdd - Vf ------------------------------------------------------------------
+* 10 uA (2 fingers) through 77 squares of rppd (20 kOhm): Vf = 0.2 V.
+xrvf  vdd   wl    vss   rppd w=1u l=77u
+xmn2  nw2   ibias vss  vss  sg13_lv_nmos w=16u l=2u ng=2
+xmc2  wl    vbnc  nw2   vss  sg13_lv_nmos w=16u l=0.5u ng=2
+
+* ---- replica bias for vbp: diode-connected 1:20 MA/MB stack ---------------------------------
+* 4 fingers each of the core's MA (10u/0.13u) and MB (10u/0.3u), wells on wl, at the core's
+* current density: 13 uA (sink 20.8u/2u, 1.3 x the reference).
+xmab  xab   vbp_raw vdd  wl   sg13_lv_pmos w=40u l=0.13u ng=4
+xmbb  vbp_raw vbp_raw xab wl  sg13_lv_pmos w=40u l=0.3u ng=4
+xmn3  nb3   ibias vss  vss  sg13_lv_nmos w=20.8u l=2u ng=2
+xmc3  vbp_raw vbnc nb3  vss  sg13_lv_nmos w=20.8u l=0.5u ng=2
+
+* ---- reset inverter (rst_n -> rst) ---------------------------------------------------------
+xmpi  rst   rst_n vdd   vdd  sg13_lv_pmos w=1u l=0.13u
+xmni  rst   rst_n vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* ---- vbp filter: 1 MOhm rppd (3846 squares of 0.5 um) and 10 pF cap_cmim to vdd ------------
+* At 1 MHz the resistor's own noise reaches vbp as sqrt(4kT/R)/(2 pi f C), about 2 nV/rtHz,
+* and the core turns that into about 0.8 pA/rtHz at `in` (gm/gmb times 1/Rf).
+xrfp  vbp_raw vbp  vss  rppd w=0.5u l=1923u
+xcfp  vdd   vbp   cap_cmim w=81.6u l=81.6u
+* Bypass: a transmission gate, on while rst_n is low (vbp is 0.5 to 1.05 V over the corners).
+xswp1 vbp_raw rst_n vbp vdd sg13_lv_pmos w=2u l=0.13u
+xswn1 vbp_raw rst   vbp vss sg13_lv_nmos w=2u l=0.13u
+
+* ---- vbn filter: the same, returned to vss --------------------------------------------------
+xrfn  ibias vbn  vss  rppd w=0.5u l=1923u
+xcfn  vbn   vss   cap_cmim w=81.6u l=81.6u
+xswn2 ibias rst  vbn  vss  sg13_lv_nmos w=2u l=0.13u
+
+* ---- DAC reference (the DAC cell's contract) -----------------------------------------------
+* vbn_dac: 8 diode-connected copies of the DAC's unit sink (0.3u/40u, repeated instances) at
+* 1.25 uA from one pMOS mirror finger: I_LSB = 156 nA, 63 LSB = 9.8 uA.
+xmpd  vbn_dac vpm vdd  vdd  sg13_lv_pmos w=2u l=2u ng=1
+xmd1  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
+xmd2  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
+xmd3  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
+xmd4  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
+xmd5  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
+xmd6  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
+xmd7  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
+xmd8  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
+
+* ---- pedestal reference (the DAC cell's contract) ------------------------------------------
+* vbp_ped: 2 copies of the pedestal unit (5u/16u) at 1.25 uA (0.625 uA each, so the pedestal's
+* 4 units give 2.5 uA), their drain held at vdd - Vf like the pedestal's (which sits on `in`)
+* by a low-voltage cascode: the cascode (2 copies of 2u/1u) and its gate's diode (4 copies at
+* 2.5 uA, the same density) have equal Vsg, and the diode's source sits Vf below vdd across
+* 80 kOhm of rppd at 2.5 uA, the same drop as the well level's.
+xmpr1 pdr   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpr2 pdr   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpc  vbp_ped vcg pdr  vdd  sg13_lv_pmos w=4u l=1u ng=2
+xmn4  nb4   ibias vss   vss  sg13_lv_nmos w=2u l=2u
+xmc4  vbp_ped vbnc nb4  vss  sg13_lv_nmos w=2u l=0.5u
+xrpc  vdd   spc   vss   rppd w=1u l=308u
+xmcg  vcg   vcg   spc   vdd  sg13_lv_pmos w=8u l=1u ng=4
+xmn5  nb5   ibias vss   vss  sg13_lv_nmos w=4u l=2u
+xmc5  vcg   vbnc  nb5   vss  sg13_lv_nmos w=4u l=0.5u
+.ends bias

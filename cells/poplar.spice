@@ -1,0 +1,23 @@
+* poplar-sense: top wiring of the analog blocks (hand-written). Included by the benches; not a
+* sign-off cell. The calibration logic (rtl/sar.sv) drives b0..b5 (code[5:0]) and en, and reads
+* cmp; in the whole-circuit bench it runs in ngspice through d_cosim behind kit buffers.
+*
+* poplar_open has the feedback ends fb and fb_r as ports, for the loop benches to break the
+* loops there; poplar joins fb to out and fb_r to ref, as in the product.
+
+.subckt poplar_open vdd vss in out fb ref fb_r ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en
+xbias vdd vss ibias rst_n vbp vbn vbnc vbp_ped vbn_dac bias
+xcore vdd vss in out fb in_r ref fb_r vbp vbn vbnc core
+xdac  vdd vss in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped dac
+* cmp = 1 when out is above ref: the DAC sinks too much, the bit under trial is cleared.
+xcmp  vdd vss out ref clk en cmp comparator
+* Estimated wire loads of the long runs: out and ref to the comparator, the bias lines.
+cwo   out  vss 15f
+cwr   ref  vss 15f
+cwbp  vbp  vdd 30f
+cwbn  vbn  vss 30f
+.ends poplar_open
+
+.subckt poplar vdd vss in out ref ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en
+xtop vdd vss in out out ref ref ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en poplar_open
+.ends poplar

@@ -1,0 +1,294 @@
+"""poplar-sense measurements: the figures that ngspice's .meas can't give.
+
+Reads ngspice raw files (binary or ASCII, one or more plots) and computes bandwidth, loop gain by
+double injection, phase margin, spot noise and worst cases. Every function raises MeasError on a
+missing, truncated or unusable input: a figure that can't be measured is never a zero.
+"""
+import math
+import os
+import re
+
+import numpy as np
+
+
+class MeasError(Exception):
+    """A figure could not be measured from its input."""
+
+
+# ---------------------------------------------------------------------------------------------
+# ngspice raw files
+# ---------------------------------------------------------------------------------------------
+
+class Plot:
+    """One plot of a raw file: name, flags and its vectors by lower-case name."""
+
+    def __init__(self, name, flags, names, data):
+        self.name = name
+        self.flags = flags
+        self.names = names
+        self.data = data
+
+    def __getitem__(self, key):
+        key = key.lower()
+        if key not in self.data:
+            raise MeasError(f"plot '{self.name}' has no vector '{key}' (it has: {', '.join(self.names)})")
+        return self.data[key]
+
+    def __contains__(self, key):
+        return key.lower() in self.data
+
+    @property
+    def scale(self):
+        return self.data[self.names[0]]
+
+
+def read_raw(path):
+    """All plots of an ngspice raw file, in file order."""
+    if not os.path.isfile(path):
+        raise MeasError(f"raw file '{path}' is missing")
+    blob = open(path, "rb").read()
+    if not blob:
+        raise MeasError(f"raw file '{path}' is empty")
+    plots = []
+    pos = 0
+    while pos < len(blob):
+        if not blob[pos:].strip():
+            break
+        plot, pos = _read_plot(blob, pos, path)
+        plots.append(plot)
+    if not plots:
+        raise MeasError(f"raw file '{path}' holds no plot")
+    return plots
+
+
+def _readline(blob, pos, path):
+    end = blob.find(b"\n", pos)
+    if end < 0:
+        raise MeasError(f"raw file '{path}' is truncated in a header")
+    return blob[pos:end].decode("latin-1").rstrip("\r"), end + 1
+
+
+def _read_plot(blob, pos, path):
+    header = {}
+    names = []
+    while True:
+        line, pos = _readline(blob, pos, path)
+        if not line.strip():
+            continue
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        if key == "variables":
+            nvars = int(header.get("no. variables", "0"))
+            if nvars <= 0:
+                raise MeasError(f"raw file '{path}' gives no variable count")
+            for _ in range(nvars):
+                vline, pos = _readline(blob, pos, path)
+                fields = vline.split()
+                if len(fields) < 3:
+                    raise MeasError(f"raw file '{path}' has an unreadable variable line: {vline!r}")
+                names.append(fields[1].lower())
+            continue
+        if key in ("binary", "values"):
+            break
+        header[key] = value.strip()
+    try:
+        npoints = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise MeasError(f"raw file '{path}' gives no point count")
+    flags = header.get("flags", "real").lower()
+    cplx = "complex" in flags
+    nv = len(names)
+    if key == "binary":
+        width = 16 if cplx else 8
+        need = npoints * nv * width
+        chunk = blob[pos:pos + need]
+        if len(chunk) < need:
+            raise MeasError(
+                f"raw file '{path}' is truncated: plot '{header.get('plotname', '?')}' needs "
+                f"{need} bytes of data, has {len(chunk)}")
+        arr = np.frombuffer(chunk, dtype="<f8")
+        if cplx:
+            arr = arr[0::2] + 1j * arr[1::2]
+        arr = arr.reshape(npoints, nv)
+        pos += need
+    else:
+        rows = []
+        values = []
+        while len(rows) < npoints:
+            if pos >= len(blob):
+                raise MeasError(f"raw file '{path}' is truncated after {len(rows)} of {npoints} points")
+            line, pos = _readline(blob, pos, path) if blob.find(b"\n", pos) >= 0 else (
+                blob[pos:].decode("latin-1"), len(blob))
+            fields = line.split()
+            if not fields:
+                continue
+            if not values:
+                fields = fields[1:]  # the point index
+            for f in fields:
+                if cplx:
+                    re_, _, im_ = f.partition(",")
+                    values.append(complex(float(re_), float(im_ or 0.0)))
+                else:
+                    values.append(float(f))
+            if len(values) == nv:
+                rows.append(values)
+                values = []
+            elif len(values) > nv:
+                raise MeasError(f"raw file '{path}' has a malformed point {len(rows)}")
+        arr = np.array(rows)
+    data = {n: arr[:, i] for i, n in enumerate(names)}
+    if not cplx:
+        data = {n: np.real(v) for n, v in data.items()}
+    return Plot(header.get("plotname", ""), flags, names, data), pos
+
+
+def find_plot(plots, kind):
+    """The last plot whose name starts with `kind` ('AC', 'Noise Spectral', 'Transient', ...)."""
+    hits = [p for p in plots if p.name.lower().startswith(kind.lower())]
+    if not hits:
+        raise MeasError(f"no '{kind}' plot among: {', '.join(p.name for p in plots)}")
+    return hits[-1]
+
+
+# ---------------------------------------------------------------------------------------------
+# Frequency-domain figures
+# ---------------------------------------------------------------------------------------------
+
+def _check_freq(f, h):
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(h)
+    if f.ndim != 1 or f.size < 3 or f.size != h.size:
+        raise MeasError("a frequency response needs at least three points and equal lengths")
+    if np.any(~np.isfinite(f)) or np.any(~np.isfinite(h)):
+        raise MeasError("a frequency response holds a non-finite value")
+    if np.any(np.diff(f) <= 0):
+        raise MeasError("frequencies must rise")
+    return f, h
+
+
+def value_at(f, y, f0):
+    """y at f0, interpolated in log frequency."""
+    f, y = _check_freq(f, y)
+    if not f[0] <= f0 <= f[-1]:
+        raise MeasError(f"{f0:g} Hz lies outside the sweep {f[0]:g} to {f[-1]:g} Hz")
+    return float(np.interp(math.log10(f0), np.log10(f), np.asarray(y, dtype=float)))
+
+
+def bandwidth(f, h, f_ref):
+    """The first frequency above f_ref where |h| falls 3 dB below |h(f_ref)|."""
+    f, h = _check_freq(f, h)
+    mag = 20 * np.log10(np.abs(h))
+    ref = value_at(f, mag, f_ref)
+    target = ref - 3.0
+    above = np.nonzero(f >= f_ref)[0]
+    for i in above[:-1]:
+        if mag[i] >= target > mag[i + 1]:
+            x0, x1 = math.log10(f[i]), math.log10(f[i + 1])
+            t = (mag[i] - target) / (mag[i] - mag[i + 1])
+            return 10 ** (x0 + t * (x1 - x0))
+    raise MeasError(f"the response never falls 3 dB below its {f_ref:g} Hz value within the sweep")
+
+
+def tian_loop_gain(v_fwd, v_ret, i_fwd, i_ret):
+    """Loop gain (return ratio) from Middlebrook's double injection at one break point.
+
+    Voltage injection, a series source from the driving side (the amplifier's output) to the
+    driven side (the feedback network): v_fwd is the voltage on the driven side, v_ret the one
+    returned on the driving side; Tv = -v_ret / v_fwd. Current injection, a shunt source into the
+    break with the series source at zero: i_fwd is the current from the break into the driven
+    side, i_ret the current from the break into the driving side; Ti = i_ret / i_fwd. Then
+    T = (Tv Ti - 1) / (Tv + Ti + 2) (R. D. Middlebrook, 'Measurement of loop gain in feedback
+    systems', 1975). tests/test_meas.py checks it against a loop solved by nodal analysis.
+    """
+    tv = -np.asarray(v_ret) / np.asarray(v_fwd)
+    ti = np.asarray(i_ret) / np.asarray(i_fwd)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin(f, t):
+    """Phase margin in degrees of loop gain t(f): 180 + phase of t where |t| first falls
+    through 1. The loop gain is taken as the return ratio (positive at low frequency for
+    negative feedback)."""
+    f, t = _check_freq(f, t)
+    mag = np.abs(t)
+    if mag[0] <= 1.0:
+        raise MeasError(f"the loop gain is below one at the first frequency ({mag[0]:.3g})")
+    ph = np.unwrap(np.angle(t))
+    ph = ph - 2 * math.pi * round(ph[0] / (2 * math.pi))
+    idx = np.nonzero((mag[:-1] > 1.0) & (mag[1:] <= 1.0))[0]
+    if idx.size == 0:
+        raise MeasError("the loop gain never falls through one within the sweep")
+    i = idx[0]
+    x0, x1 = math.log10(f[i]), math.log10(f[i + 1])
+    m0, m1 = math.log10(mag[i]), math.log10(mag[i + 1])
+    t_ = m0 / (m0 - m1)
+    phase = ph[i] + t_ * (ph[i + 1] - ph[i])
+    return 180.0 + math.degrees(phase)
+
+
+def unity_gain_frequency(f, t):
+    f, t = _check_freq(f, t)
+    mag = np.abs(t)
+    idx = np.nonzero((mag[:-1] > 1.0) & (mag[1:] <= 1.0))[0]
+    if idx.size == 0:
+        raise MeasError("the loop gain never falls through one within the sweep")
+    i = idx[0]
+    m0, m1 = math.log10(mag[i]), math.log10(mag[i + 1])
+    x0, x1 = math.log10(f[i]), math.log10(f[i + 1])
+    return 10 ** (x0 + m0 / (m0 - m1) * (x1 - x0))
+
+
+def spot_noise(f, density, f0):
+    """A noise density (V/rtHz or A/rtHz) at f0, interpolated in log-log."""
+    f, d = _check_freq(f, np.abs(np.asarray(density, dtype=float)))
+    if np.any(d <= 0):
+        raise MeasError("a noise density must be positive")
+    return 10 ** value_at(f, np.log10(d), f0)
+
+
+# ---------------------------------------------------------------------------------------------
+# Worst cases
+# ---------------------------------------------------------------------------------------------
+
+def worst(values, higher_is_worse=True):
+    """(name, value) of the worst of a {name: value} mapping. Ties go to the name that sorts
+    first, so the answer doesn't hang on the order the values came in."""
+    if not values:
+        raise MeasError("no values to take a worst of")
+    items = []
+    for name, v in values.items():
+        v = float(v)
+        if not math.isfinite(v):
+            raise MeasError(f"value '{name}' is not finite")
+        items.append((name, v))
+    key = (lambda nv: (-nv[1], nv[0])) if higher_is_worse else (lambda nv: (nv[1], nv[0]))
+    return sorted(items, key=key)[0]
+
+
+# ---------------------------------------------------------------------------------------------
+# Printing figures for signoff
+# ---------------------------------------------------------------------------------------------
+
+def emit(name, value, fmt="{:.6g}"):
+    if not math.isfinite(value):
+        raise MeasError(f"figure {name} is not finite")
+    print(f"{name} = {fmt.format(value)}")
+
+
+def run_dir():
+    d = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    return d
+
+
+def read_log_values(path, names):
+    """Values printed as 'name = number' in an ngspice log (the last of each)."""
+    if not os.path.isfile(path):
+        raise MeasError(f"log '{path}' is missing")
+    text = open(path, errors="replace").read()
+    out = {}
+    for n in names:
+        hits = re.findall(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not hits:
+            raise MeasError(f"log '{path}' has no value for {n}")
+        out[n] = float(hits[-1])
+    return out

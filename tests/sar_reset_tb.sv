@@ -1,0 +1,78 @@
+// poplar-sense: reset test of the calibration logic.
+//
+// rst_n is held low from the start while the clock runs with random high and low times and
+// cmp takes random values, unknown and floating ones included (a comparator that has not
+// settled at power-up). After the first two rising clock edges, every output bit is looked at
+// just after each clock edge and just before the next one; each look that finds an x or z
+// counts once. Prints 'unknown_after_reset = N'.
+`timescale 1ns / 1ps
+
+module sar_reset_tb;
+
+    localparam int CYCLES = 400;   // clock cycles in reset
+    localparam int SKIP   = 2;     // rising edges allowed before the outputs must be known
+
+    logic       clk;               // unknown until the clock starts
+    logic       rst_n = 1'b0;
+    logic       cmp;
+    wire  [5:0] code;
+    wire        done, en;
+
+    sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .done(done), .en(en));
+
+    int seed = 77031;
+    int unknown = 0;
+    int looks = 0;
+    int rises = 0;
+
+    function automatic int draw(input int lo, input int hi);
+        int unsigned r;
+        r = $random(seed);
+        return lo + int'(r % (hi - lo + 1));
+    endfunction
+
+    task automatic look();
+        logic [7:0] v;
+        v = {code, done, en};
+        looks++;
+        for (int b = 0; b < 8; b++)
+            if (v[b] !== 1'b0 && v[b] !== 1'b1) unknown++;
+    endtask
+
+    // cmp: 0, 1, x or z, changed at random times, unrelated to the clock
+    initial begin
+        cmp = 1'bx;
+        forever begin
+            #(draw(3, 170));
+            case (draw(0, 3))
+                0: cmp = 1'b0;
+                1: cmp = 1'b1;
+                2: cmp = 1'bx;
+                default: cmp = 1'bz;
+            endcase
+        end
+    end
+
+    // clock: random high and low times (20 to 80 ns), first edge at a random time
+    initial begin
+        real t_low, t_high;
+        #(draw(1, 60));
+        clk = 1'b0;
+        repeat (CYCLES) begin
+            t_low  = draw(20, 80);
+            t_high = draw(20, 80);
+            #(t_low - 0.02)  if (rises >= SKIP) look();   // just before the rise
+            #0.01            clk = 1'b1;
+            rises++;
+            #0.01            if (rises > SKIP) look();    // just after the rise
+            #(t_high - 0.02) if (rises > SKIP) look();    // just before the fall
+            #0.01            clk = 1'b0;
+            #0.01            if (rises > SKIP) look();    // just after the fall
+        end
+        if (rst_n !== 1'b0 || looks == 0) unknown++;   // the test itself went wrong
+        $display("%0d looks at 8 output bits over %0d clock cycles in reset", looks, CYCLES);
+        $display("unknown_after_reset = %0d", unknown);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,260 @@
+// poplar-sense: self-checking bench of the calibration logic around a behavioural front end.
+//
+// The front end: the dark current is an integer target in LSB; the comparator answers
+// cmp = (code > target + offset) for the code it sees at a strobe (a rising clk edge with en
+// high), TDEC after the edge, and holds it through clk low. To prove that the logic takes cmp
+// at the falling edge after the strobe and nowhere else, cmp carries the answer only from TDEC
+// after a strobe to THOLD after the following fall; at any other time it carries the opposite.
+// A strobe at an edge where the code moves sees a settling DAC, and also answers wrongly.
+//
+// Checked for every case: the code found (exact, or within one LSB where the comparator has an
+// offset), done within 17 clocks of the rise of rst_n, en high while calibrating and low after
+// done, en changing only while clk is low, and for every trial the order: code change at a
+// rising edge k, strobe at edge k+1 with en high and the code still, decision applied at edge
+// k+2. Each case after the first is a re-calibration after a reset; one reset comes in the
+// middle of a search. Prints 'failures = N' at the end.
+`timescale 1ns / 1ps
+
+module sar_tb;
+
+    localparam real TCLK       = 100.0;  // 10 MHz
+    localparam int  MAX_CLOCKS = 17;     // rst_n rise to done (architecture, "Operating point and budgets")
+    localparam real TDEC       = 8.0;    // comparator decision after the strobe edge
+    localparam real THOLD      = 2.0;    // answer kept past the capture fall
+    localparam real TOBS       = 1.0;    // look at the outputs this long after an edge
+    localparam int  HOLD_CLKS  = 6;      // clocks watched after done
+
+    logic       clk = 1'b0;
+    logic       rst_n;            // unknown until the bench drives it low at time 0
+    wire        cmp;
+    wire  [5:0] code;
+    wire        done, en;
+
+    sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .done(done), .en(en));
+
+    always #(TCLK / 2) clk = ~clk;
+
+    int failures = 0;
+    int ncases   = 0;
+    string case_name = "power-up";
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            $display("FAIL %s at %0.1f ns: %s (code %b, done %b, en %b)",
+                     case_name, $realtime, what, code, done, en);
+        end
+    endtask
+
+    // ---- behavioural front end --------------------------------------------------------------
+    int   thr = 0;            // target + comparator offset, in LSB
+    logic in_window = 1'b0;   // the comparator's answer is valid
+    logic free_run = 1'b0;    // after done: cmp toggles at random
+    logic cmp_rand = 1'b0;
+    wire  above = ($signed({2'b00, code}) > thr);   // the DAC sinks more than the dark current
+
+    assign cmp = free_run ? cmp_rand : (in_window ? above : !above);
+
+    always @(posedge clk)
+        if (en === 1'b1) begin : strobe
+            logic [5:0] code_at_edge;
+            code_at_edge = code;          // the value before this edge's updates
+            #(TDEC);
+            if (code === code_at_edge) begin
+                in_window = 1'b1;
+                @(negedge clk);
+                #(THOLD);
+                in_window = 1'b0;
+            end
+        end
+
+    // ---- monitors -----------------------------------------------------------------------------
+    realtime t_posedge = -1.0;
+    realtime t_done    = -1.0;
+
+    always @(posedge clk) t_posedge = $realtime;
+
+    // code and done move only at rising edges, but for the asynchronous clear of reset
+    always @(code or done)
+        if (rst_n === 1'b1 && $realtime > 0)
+            check($realtime == t_posedge, "code or done moved away from a rising clock edge");
+
+    always @(en)
+        if ($realtime > 0) check(clk === 1'b0, "en changed while clk was high");
+
+    always @(posedge done) t_done = $realtime;
+
+    always @(negedge done)
+        if (rst_n === 1'b1) check(1'b0, "done fell while rst_n was high");
+
+    // ---- procedures -----------------------------------------------------------------------------
+    function automatic int clamp63(input int v);
+        return v < 0 ? 0 : (v > 63 ? 63 : v);
+    endfunction
+
+    // Assert reset at 'phase' after a rising edge; the outputs clear at once (code, done) or at the
+    // next fall (en), and stay clear.
+    task automatic enter_reset(input real phase);
+        @(posedge clk);
+        #(phase);
+        rst_n = 1'b0;
+        free_run = 1'b0;
+        #(TOBS);
+        check(code === 6'd0 && done === 1'b0, "code and done not cleared at once by reset");
+        repeat (2) @(posedge clk);
+        #(TOBS);
+        check(code === 6'd0 && done === 1'b0 && en === 1'b0, "outputs not clear in reset");
+    endtask
+
+    // One calibration from a reset already asserted. abort_after > 0: reset again that many
+    // rising edges after the release, in the middle of the search, and return.
+    task automatic calibrate(input int target, input int offset, input int tol, input real phase,
+                             input int abort_after);
+        int c, nxt, ans, i, edges;
+        realtime t_rise;
+        thr = target + offset;
+        t_done = -1.0;
+        @(posedge clk);
+        #(phase);
+        rst_n = 1'b1;
+        t_rise = $realtime;
+
+        if (abort_after > 0) begin
+            repeat (abort_after) @(posedge clk);
+            enter_reset(0.2 * TCLK);      // while clk is high: en must wait for the fall
+            $display("%s: target %0d LSB, reset again %0d clocks after rst_n", case_name, target,
+                     abort_after);
+            return;
+        end
+
+        // the first trial code appears within four edges (synchroniser, then the first code)
+        edges = 0;
+        do begin
+            @(posedge clk);
+            #(TOBS);
+            edges++;
+        end while (code === 6'd0 && edges < 4);
+        check(code === 6'b100000, "first trial code is not the MSB");
+
+        c = 32;
+        for (i = 5; i >= 0; i--) begin
+            // just after edge k: the code under trial is out
+            check(code === 6'(c), $sformatf("trial code of bit %0d", i));
+            check(done === 1'b0, "done before the search ended");
+            @(posedge clk);               // edge k+1: the strobe
+            check(en === 1'b1, $sformatf("en low at the strobe of bit %0d", i));
+            ans = (c > thr);
+            #(TOBS);
+            check(code === 6'(c), $sformatf("code moved at the strobe edge of bit %0d", i));
+            @(posedge clk);               // edge k+2: the decision
+            if (i > 0) check(en === 1'b1, "en low while calibrating");
+            #(TOBS);
+            nxt = (ans ? c & ~(1 << i) : c) | (i > 0 ? 1 << (i - 1) : 0);
+            check(code === 6'(nxt), $sformatf("decision of bit %0d", i));
+            c = nxt;
+        end
+
+        check(done === 1'b1, "done not high after the last decision");
+        check(en === 1'b0, "en high after done");
+        check(t_done >= t_rise && t_done - t_rise <= MAX_CLOCKS * TCLK,
+              "done later than 17 clocks after the rise of rst_n");
+        if (tol == 0)
+            check(code === 6'(clamp63(target)), $sformatf("code found %0d, expected %0d",
+                  code, clamp63(target)));
+        else
+            check(int'(code) >= clamp63(target) - tol && int'(code) <= clamp63(target) + tol,
+                  $sformatf("code found %0d, expected %0d within %0d LSB", code,
+                  clamp63(target), tol));
+        $display("%s: target %0d LSB, offset %0d LSB, code %0d, done %0.2f clocks after rst_n",
+                 case_name, target, offset, code, (t_done - t_rise) / TCLK);
+
+        // done and the code hold, en stays low, whatever cmp does
+        c = code;
+        free_run = 1'b1;
+        repeat (HOLD_CLKS) begin
+            @(negedge clk);
+            cmp_rand = ~cmp_rand;
+            @(posedge clk);
+            cmp_rand = draw(0, 1);
+            #(TOBS);
+            check(code === 6'(c) && done === 1'b1 && en === 1'b0, "code or done not held after done");
+        end
+    endtask
+
+    // ---- cases ------------------------------------------------------------------------------------
+    // targets: both ends, just beyond them, far beyond them, every bit boundary of the MSB, then a
+    // fixed-seed draw over and beyond the range
+    int fixed_targets[] = '{0, 63, -1, 64, -40, 120, 1, 62, 31, 32, 21, 42};
+    int seed = 20240611;
+
+    // fixed-seed draws
+    function automatic int draw(input int lo, input int hi);
+        int unsigned r;
+        r = $random(seed);
+        return lo + int'(r % (hi - lo + 1));
+    endfunction
+
+    initial begin
+        int i, target, offset;
+        real phase;
+        rst_n = 1'b0;
+
+        repeat (3) @(posedge clk);
+        #(TOBS);
+        check(code === 6'd0 && done === 1'b0 && en === 1'b0, "outputs not clear in reset at power-up");
+
+        foreach (fixed_targets[j]) begin
+            ncases++;
+            case_name = $sformatf("case %0d", ncases);
+            phase = 2.0 + draw(0, 96);
+            calibrate(fixed_targets[j], 0, 0, phase, 0);
+            enter_reset(2.0 + draw(0, 96));
+        end
+
+        for (i = 0; i < 16; i++) begin
+            ncases++;
+            case_name = $sformatf("case %0d", ncases);
+            target = draw(0, 79) - 8;
+            phase = 2.0 + draw(0, 96);
+            calibrate(target, 0, 0, phase, 0);
+            enter_reset(2.0 + draw(0, 96));
+        end
+
+        // a comparator offset of one LSB either way: within one LSB
+        for (i = 0; i < 4; i++) begin
+            ncases++;
+            case_name = $sformatf("case %0d (offset)", ncases);
+            offset = (i % 2 == 0) ? 1 : -1;
+            target = (i < 2) ? draw(1, 62) : (i == 2 ? 63 : 0);
+            calibrate(target, offset, 1, 2.0 + draw(0, 96), 0);
+            enter_reset(2.0 + draw(0, 96));
+        end
+
+        // a reset in the middle of a search, then a full calibration
+        ncases++;
+        case_name = $sformatf("case %0d (reset mid-search)", ncases);
+        calibrate(45, 0, 0, 37.0, 8);
+        ncases++;
+        case_name = $sformatf("case %0d (after the aborted search)", ncases);
+        calibrate(45, 0, 0, 61.0, 0);
+        enter_reset(10.0);
+
+        // the slowest release: rst_n rises just after a rising edge
+        ncases++;
+        case_name = $sformatf("case %0d (late release)", ncases);
+        calibrate(17, 0, 0, 0.5, 0);
+
+        $display("%0d cases run", ncases);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // a bench that hangs is a failure
+    initial begin
+        #(2_000_000.0);
+        $display("FAIL bench timed out");
+        $display("failures = %0d", failures + 1);
+        $finish;
+    end
+
+endmodule
