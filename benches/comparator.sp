@@ -1,132 +1,255 @@
-poplar-sense comparator: decision time, wrong decisions, kickback and supply current
+poplar-sense comparator: decisions at 1 mV, decision time, kickback, input capacitance, supply current
 *
-* The comparator strobes at 10 MHz (clk high = evaluate). Each input is the TIA's output as the
-* comparator sees it: a DC level through 10 kOhm, with 0.5 pF to vss. Three common modes (0.75,
-* 0.95 and 1.15 V, clamped to vdd - 0.05), each with -1 mV then +1 mV (v(inp) - v(inn)) for four
-* strobes apiece. en drops for two clock periods while the common mode moves, and stays low with
-* the clock running at the end.
+* The comparator strobes at 10 MHz (clk high = evaluate) as it does during calibration. Each input
+* is the TIA's or the replica's output as the comparator sees it: a level through 10 kOhm, with
+* 0.5 pF to vss. Three common modes scaled to the supply: vdd - 0.45, vdd - 0.25 and vdd - 0.05
+* (0.75, 0.95 and 1.15 V at 1.2 V). At each, six differential levels v(inp) - v(inn) follow one
+* another as the search's trials do, two clocks each, and change 1 ns after a rising clock edge:
+* the strobe at that edge answers the old level and is not taken; the next one is.
+*   L0 +1 mV, L1 -1 mV, L2 +60 mV, L3 -1 mV, L4 -60 mV, L5 +1 mV
+* 60 mV is the largest step of the search (its MSB); L3 and L5 are 1 mV decisions right after a
+* large one of the other sign (memory in the latch or on the inputs would show there). Between
+* common modes en is low for two clock periods with the clock running, and it is low for good at
+* the end. en changes only while clk is low, as the search logic drives it.
 *
-* Schedule (clk rises at 50 + 100k ns, falls at 100 + 100k ns):
-*   0 - 200 ns     en high, 0.75 V, +1 mV: two strobes that set cmp to a known value
-*   206 ns         -1 mV    strobes 250 .. 550    A-
-*   606 ns         +1 mV    strobes 650 .. 950    A+
-*   1010 ns        en low, common mode to 0.95 V, -1 mV; en high at 1210 ns
-*                           strobes 1250 .. 1550  B-
-*   1606 ns        +1 mV    strobes 1650 .. 1950  B+
-*   2010 ns        en low, common mode to 1.15 V (clamped), -1 mV; en high at 2210 ns
-*                           strobes 2250 .. 2550  C-
-*   2606 ns        +1 mV    strobes 2650 .. 2950  C+
-*   3010 ns        en low for good; the clock runs on to 3600 ns
+* Schedule (clk rises at 50 + 100k ns, falls at 100k ns; cmp is taken at the falls listed):
+*   block 1, vdd - 0.45 V: en high from 0; L0 from 0, L1..L5 from 251, 451, 651, 851, 1051 ns;
+*            cmp taken at 200, 400, 600, 800, 1000, 1200 ns
+*   1205 ns  en low; 1210 ns vdd - 0.25 V, L0; 1405 ns en high
+*   block 2: L1..L5 from 1651, 1851, 2051, 2251, 2451 ns; taken at 1600, 1800, ..., 2600 ns
+*   2605 ns  en low; 2610 ns vdd - 0.05 V, L0; 2805 ns en high
+*   block 3: L1..L5 from 3051, 3251, 3451, 3651, 3851 ns; taken at 3000, 3200, ..., 4000 ns
+*   4005 ns  en low for good; the clock runs on to 4600 ns
 *
 * Figures:
-*   t_dec_ns   worst delay from clk at vdd/2 (rising) to cmp at vdd/2, over the six trials that
-*              change cmp (the first strobe of each of A-, A+, B-, B+, C-, C+)
-*   wrong      wrong values of cmp at the falling clock edge, over all 26 strobes with en high
-*   kick_mv    largest |v(inp) - DC| or |v(inn) - DC| while each level is settled (the 40 ns after
-*              a level change are left out), en low included
-*   idd_on_ua  supply current averaged over eight whole clock periods with en high (the largest
-*              of the three common modes)
-*   idd_off_ua supply current averaged over four clock periods with en low, clock running
+*   t_dec_ns    worst delay from clk at vdd/2 (rising) to cmp at vdd/2 over the nine 1 mV trials
+*               that change cmp (L1, L3, L5 of each block); printed only if all nine are measured
+*   wrong       wrong decisions over the 18 taken strobes, plus each en-low stretch in which cmp
+*               does not hold its value (3)
+*   kick_mv     largest |v(inp) - level| or |v(inn) - level| while the level has stood since the
+*               strobe before (so the last step has settled): the kickback of a strobe and its
+*               reset, and the en-low stretches with the clock running
+*   err_mv      largest error of v(inp) - v(inn) against the applied level at the taken strobes
+*               (kickback and settling after the 60 mV steps, as the comparator sees them)
+*   cin_ff      small-signal capacitance of one input at the operating point (reset, switches
+*               closed: as the TIA sees it while en is low), from an .ac at 1 MHz
+*   idd_ua      supply current averaged over ten whole clock periods while strobing, the largest
+*               of the three common modes
+*   idd_idle_ua supply current averaged over five clock periods with en low and the clock running
 
-.param cm1 = 0.75
-.param cm2 = 0.95
-.param cm3 = {min(1.15, vdd - 0.05)}
-.param dv = 0.5m
+.param cm1 = {vdd - 0.45}
+.param cm2 = {vdd - 0.25}
+.param cm3 = {vdd - 0.05}
+* half of each differential level
+.param s = 0.5m
+.param b = 30m
 
 Vdd vdd 0 {vdd}
 
-* --- the comparator and its load: a logic input, 5 fF ---
+* --- the comparator and its load: the search logic's register input and its wire, 10 fF ---
 Xdut vdd 0 inp inn clk en cmp comparator
-Ccmp cmp 0 5f
+Ccmp cmp 0 10f
 
-* --- inputs: DC levels (sp, sn) through 10 kOhm, 0.5 pF to vss ---
-Vsp sp 0 PWL(0 {cm1+dv}
-+ 206n {cm1+dv} 207n {cm1-dv} 606n {cm1-dv} 607n {cm1+dv}
-+ 1010n {cm1+dv} 1011n {cm2-dv} 1606n {cm2-dv} 1607n {cm2+dv}
-+ 2010n {cm2+dv} 2011n {cm3-dv} 2606n {cm3-dv} 2607n {cm3+dv})
-Vsn sn 0 PWL(0 {cm1-dv}
-+ 206n {cm1-dv} 207n {cm1+dv} 606n {cm1+dv} 607n {cm1-dv}
-+ 1010n {cm1-dv} 1011n {cm2+dv} 1606n {cm2+dv} 1607n {cm2-dv}
-+ 2010n {cm2-dv} 2011n {cm3+dv} 2606n {cm3+dv} 2607n {cm3-dv})
+* --- inputs: levels (sp, sn) through 10 kOhm, 0.5 pF to vss; an AC drive on sp for cin_ff ---
+Vsp sp 0 PWL(0 {cm1+s}
++ 251n {cm1+s} 252n {cm1-s} 451n {cm1-s} 452n {cm1+b} 651n {cm1+b} 652n {cm1-s}
++ 851n {cm1-s} 852n {cm1-b} 1051n {cm1-b} 1052n {cm1+s} 1210n {cm1+s} 1211n {cm2+s}
++ 1651n {cm2+s} 1652n {cm2-s} 1851n {cm2-s} 1852n {cm2+b} 2051n {cm2+b} 2052n {cm2-s}
++ 2251n {cm2-s} 2252n {cm2-b} 2451n {cm2-b} 2452n {cm2+s} 2610n {cm2+s} 2611n {cm3+s}
++ 3051n {cm3+s} 3052n {cm3-s} 3251n {cm3-s} 3252n {cm3+b} 3451n {cm3+b} 3452n {cm3-s}
++ 3651n {cm3-s} 3652n {cm3-b} 3851n {cm3-b} 3852n {cm3+s}) AC 1
+Vsn sn 0 PWL(0 {cm1-s}
++ 251n {cm1-s} 252n {cm1+s} 451n {cm1+s} 452n {cm1-b} 651n {cm1-b} 652n {cm1+s}
++ 851n {cm1+s} 852n {cm1+b} 1051n {cm1+b} 1052n {cm1-s} 1210n {cm1-s} 1211n {cm2-s}
++ 1651n {cm2-s} 1652n {cm2+s} 1851n {cm2+s} 1852n {cm2-b} 2051n {cm2-b} 2052n {cm2+s}
++ 2251n {cm2+s} 2252n {cm2+b} 2451n {cm2+b} 2452n {cm2-s} 2610n {cm2-s} 2611n {cm3-s}
++ 3051n {cm3-s} 3052n {cm3+s} 3251n {cm3+s} 3252n {cm3-b} 3451n {cm3-b} 3452n {cm3+s}
++ 3651n {cm3+s} 3652n {cm3+b} 3851n {cm3+b} 3852n {cm3-s})
 Rsp sp inp 10k
 Rsn sn inn 10k
 Cinp inp 0 0.5p
 Cinn inn 0 0.5p
 
-* --- clock (10 MHz, 1 ns edges) and en, each through 1 kOhm ---
+* --- clock (10 MHz, 1 ns edges) and en, each through a logic output's resistance and a wire ---
 Vclk clks 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
-Rclk clks clk 1k
-Ven ens 0 PWL(0 {vdd} 1010n {vdd} 1011n 0 1210n 0 1211n {vdd}
-+ 2010n {vdd} 2011n 0 2210n 0 2211n {vdd} 3010n {vdd} 3011n 0)
-Ren ens en 1k
+Rclk clks clk 2k
+Cclk clk 0 5f
+Ven ens 0 PWL(0 {vdd} 1205n {vdd} 1206n 0 1405n 0 1406n {vdd}
++ 2605n {vdd} 2606n 0 2805n 0 2806n {vdd} 4005n {vdd} 4006n 0)
+Ren ens en 2k
+Cen en 0 5f
 
-* --- measurement helpers (outside the comparator): kickback while the input levels are settled ---
-Vwin win 0 PWL(0 0 245n 0 246n 1 604n 1 605n 0 646n 0 647n 1 1004n 1 1005n 0
-+ 1245n 0 1246n 1 1604n 1 1605n 0 1646n 0 1647n 1 2004n 1 2005n 0
-+ 2245n 0 2246n 1 2604n 1 2605n 0 2646n 0 2647n 1 3600n 1)
+* --- measurement helpers (outside the comparator) ---
+* win is 1 while the level has stood since the strobe before (from 5 ns before each taken strobe
+* to the next level change) and in the en-low stretches once the common-mode step has settled
+Vwin win 0 PWL(0 0
++ 145n 0 146n 1 249n 1 250n 0 345n 0 346n 1 449n 1 450n 0 545n 0 546n 1 649n 1 650n 0
++ 745n 0 746n 1 849n 1 850n 0 945n 0 946n 1 1049n 1 1050n 0 1145n 0 1146n 1 1209n 1 1210n 0
++ 1310n 0 1311n 1 1400n 1 1401n 0
++ 1545n 0 1546n 1 1649n 1 1650n 0 1745n 0 1746n 1 1849n 1 1850n 0 1945n 0 1946n 1 2049n 1 2050n 0
++ 2145n 0 2146n 1 2249n 1 2250n 0 2345n 0 2346n 1 2449n 1 2450n 0 2545n 0 2546n 1 2609n 1 2610n 0
++ 2710n 0 2711n 1 2800n 1 2801n 0
++ 2945n 0 2946n 1 3049n 1 3050n 0 3145n 0 3146n 1 3249n 1 3250n 0 3345n 0 3346n 1 3449n 1 3450n 0
++ 3545n 0 3546n 1 3649n 1 3650n 0 3745n 0 3746n 1 3849n 1 3850n 0 3945n 0 3946n 1 4600n 1)
 Bkick kick 0 V = v(win) * max(abs(v(inp) - v(sp)), abs(v(inn) - v(sn)))
+Berr  err  0 V = abs((v(inp) - v(inn)) - (v(sp) - v(sn)))
 
-.tran 0.05n 3600n
-.save v(clk) v(cmp) v(inp) v(inn) v(sp) v(sn) v(kick) i(Vdd)
+.control
+set num_threads=1
+save v(vdd) v(clk) v(en) v(cmp) v(inp) v(inn) v(sp) v(sn) v(kick) v(err) i(vdd) i(vsp)
+tran 0.05n 4600n
+let vh = v(vdd)[0] / 2
+let bad = 0
 
-* --- decision time: the first strobe of each level changes cmp ---
-.meas tran td_am trig v(clk) val='vdd/2' rise=1 td=240n  targ v(cmp) val='vdd/2' cross=1 td=240n
-.meas tran td_ap trig v(clk) val='vdd/2' rise=1 td=640n  targ v(cmp) val='vdd/2' cross=1 td=640n
-.meas tran td_bm trig v(clk) val='vdd/2' rise=1 td=1240n targ v(cmp) val='vdd/2' cross=1 td=1240n
-.meas tran td_bp trig v(clk) val='vdd/2' rise=1 td=1640n targ v(cmp) val='vdd/2' cross=1 td=1640n
-.meas tran td_cm trig v(clk) val='vdd/2' rise=1 td=2240n targ v(cmp) val='vdd/2' cross=1 td=2240n
-.meas tran td_cp trig v(clk) val='vdd/2' rise=1 td=2640n targ v(cmp) val='vdd/2' cross=1 td=2640n
-.meas tran t_dec_ns param='1e9 * max(max(max(td_am, td_ap), max(td_bm, td_bp)), max(td_cm, td_cp))'
+* --- decisions: cmp at the falling clock edge after each taken strobe ---
+let nwrong = 0
+foreach tf 200n 600n 1200n 1600n 2000n 2600n 3000n 3400n 4000n
+  let sv = -10
+  meas tran sv find v(cmp) at=$tf > /dev/null
+  if sv < -5
+    let bad = bad + 1
+  else
+    if sv < vh
+      let nwrong = nwrong + 1
+      echo "wrong decision: cmp low at $tf, expected high"
+    end
+  end
+end
+foreach tf 400n 800n 1000n 1800n 2200n 2400n 3200n 3600n 3800n
+  let sv = -10
+  meas tran sv find v(cmp) at=$tf > /dev/null
+  if sv < -5
+    let bad = bad + 1
+  else
+    if sv > vh
+      let nwrong = nwrong + 1
+      echo "wrong decision: cmp high at $tf, expected low"
+    end
+  end
+end
+* --- en low: cmp holds the high value of the last decision (L5, +1 mV) ---
+let hf = 0
+foreach tf 1200n 2600n 4000n
+  let ta = $tf + 5e-9
+  let tb = $tf + 200e-9
+  let hv = -10
+  meas tran hv min v(cmp) from=$&ta to=$&tb > /dev/null
+  if hv < -5
+    let bad = bad + 1
+  else
+    if hv < vh
+      let nwrong = nwrong + 1
+      echo "cmp did not hold while en was low after $tf"
+    end
+  end
+end
 
-* --- wrong decisions: cmp at each falling clock edge with en high ---
-* expected 1 (+1 mV): prime 100, 200; A+ 700 .. 1000; B+ 1700 .. 2000; C+ 2700 .. 3000
-* expected 0 (-1 mV): A- 300 .. 600; B- 1300 .. 1600; C- 2300 .. 2600
-.meas tran s01 find v(cmp) at=100.5n
-.meas tran s02 find v(cmp) at=200.5n
-.meas tran s03 find v(cmp) at=300.5n
-.meas tran s04 find v(cmp) at=400.5n
-.meas tran s05 find v(cmp) at=500.5n
-.meas tran s06 find v(cmp) at=600.5n
-.meas tran s07 find v(cmp) at=700.5n
-.meas tran s08 find v(cmp) at=800.5n
-.meas tran s09 find v(cmp) at=900.5n
-.meas tran s10 find v(cmp) at=1000.5n
-.meas tran s11 find v(cmp) at=1300.5n
-.meas tran s12 find v(cmp) at=1400.5n
-.meas tran s13 find v(cmp) at=1500.5n
-.meas tran s14 find v(cmp) at=1600.5n
-.meas tran s15 find v(cmp) at=1700.5n
-.meas tran s16 find v(cmp) at=1800.5n
-.meas tran s17 find v(cmp) at=1900.5n
-.meas tran s18 find v(cmp) at=2000.5n
-.meas tran s19 find v(cmp) at=2300.5n
-.meas tran s20 find v(cmp) at=2400.5n
-.meas tran s21 find v(cmp) at=2500.5n
-.meas tran s22 find v(cmp) at=2600.5n
-.meas tran s23 find v(cmp) at=2700.5n
-.meas tran s24 find v(cmp) at=2800.5n
-.meas tran s25 find v(cmp) at=2900.5n
-.meas tran s26 find v(cmp) at=3000.5n
-.meas tran wrong_p param='(s01 < vdd/2 ? 1 : 0) + (s02 < vdd/2 ? 1 : 0)
-+ + (s07 < vdd/2 ? 1 : 0) + (s08 < vdd/2 ? 1 : 0) + (s09 < vdd/2 ? 1 : 0) + (s10 < vdd/2 ? 1 : 0)
-+ + (s15 < vdd/2 ? 1 : 0) + (s16 < vdd/2 ? 1 : 0) + (s17 < vdd/2 ? 1 : 0) + (s18 < vdd/2 ? 1 : 0)
-+ + (s23 < vdd/2 ? 1 : 0) + (s24 < vdd/2 ? 1 : 0) + (s25 < vdd/2 ? 1 : 0) + (s26 < vdd/2 ? 1 : 0)'
-.meas tran wrong_m param='(s03 > vdd/2 ? 1 : 0) + (s04 > vdd/2 ? 1 : 0) + (s05 > vdd/2 ? 1 : 0)
-+ + (s06 > vdd/2 ? 1 : 0) + (s11 > vdd/2 ? 1 : 0) + (s12 > vdd/2 ? 1 : 0) + (s13 > vdd/2 ? 1 : 0)
-+ + (s14 > vdd/2 ? 1 : 0) + (s19 > vdd/2 ? 1 : 0) + (s20 > vdd/2 ? 1 : 0) + (s21 > vdd/2 ? 1 : 0)
-+ + (s22 > vdd/2 ? 1 : 0)'
-.meas tran wrong param='wrong_p + wrong_m'
+* --- decision time: 1 mV trials that change cmp; measured where cmp did change ---
+let tdmax = 0
+let ntd = 0
+foreach ts 350n 750n 1750n 2150n 3150n 3550n
+  let ta = $ts - 10e-9
+  let tb = $ts - 45e-9
+  let tc = $ts + 50e-9
+  let sb = -10
+  let sa = -10
+  meas tran sb find v(cmp) at=$&tb > /dev/null
+  meas tran sa find v(cmp) at=$&tc > /dev/null
+  if (sb > vh) & (sa < vh) & (sa > -5)
+    let tdec = -1
+    meas tran tdec trig v(clk) val=$&vh rise=1 td=$&ta targ v(cmp) val=$&vh fall=1 td=$&ta > /dev/null
+    if tdec > 0
+      let ntd = ntd + 1
+      if tdec > tdmax
+        let tdmax = tdec
+      end
+    end
+  end
+end
+foreach ts 1150n 2550n 3950n
+  let ta = $ts - 10e-9
+  let tb = $ts - 45e-9
+  let tc = $ts + 50e-9
+  let sb = -10
+  let sa = -10
+  meas tran sb find v(cmp) at=$&tb > /dev/null
+  meas tran sa find v(cmp) at=$&tc > /dev/null
+  if (sb < vh) & (sb > -5) & (sa > vh)
+    let tdec = -1
+    meas tran tdec trig v(clk) val=$&vh rise=1 td=$&ta targ v(cmp) val=$&vh rise=1 td=$&ta > /dev/null
+    if tdec > 0
+      let ntd = ntd + 1
+      if tdec > tdmax
+        let tdmax = tdec
+      end
+    end
+  end
+end
 
-* --- kickback ---
-.meas tran kick_v max v(kick) from=240n to=3600n
-.meas tran kick_mv param='1e3 * kick_v'
+* --- differential input error at the taken strobes (clk at mid-swing, before the switches open) ---
+let errmax = 0
+foreach ts 150.5n 350.5n 550.5n 750.5n 950.5n 1150.5n 1550.5n 1750.5n 1950.5n 2150.5n 2350.5n 2550.5n 2950.5n 3150.5n 3350.5n 3550.5n 3750.5n 3950.5n
+  let ev = -1
+  meas tran ev find v(err) at=$ts > /dev/null
+  if ev < 0
+    let bad = bad + 1
+  else
+    if ev > errmax
+      let errmax = ev
+    end
+  end
+end
 
-* --- supply current: eight whole periods with en high at each common mode, four with en low ---
-.meas tran i_a avg i(Vdd) from=205n to=1005n
-.meas tran i_b avg i(Vdd) from=1205n to=2005n
-.meas tran i_c avg i(Vdd) from=2205n to=3005n
-.meas tran i_off avg i(Vdd) from=3105n to=3505n
-.meas tran idd_on_ua param='-1e6 * min(min(i_a, i_b), i_c)'
-.meas tran idd_off_ua param='-1e6 * i_off'
+* --- kickback, supply current ---
+let kv = -1
+meas tran kv max v(kick) from=140n to=4600n > /dev/null
+let ia = 1
+let ib = 1
+let ic = 1
+let ioff = 1
+meas tran ia avg i(vdd) from=205n to=1205n > /dev/null
+meas tran ib avg i(vdd) from=1605n to=2605n > /dev/null
+meas tran ic avg i(vdd) from=3005n to=4005n > /dev/null
+meas tran ioff avg i(vdd) from=4100n to=4600n > /dev/null
+
+* --- figures of the transient (a measurement that failed prints no figure) ---
+if bad = 0
+  echo "wrong = $&nwrong"
+  let errmv = 1e3 * errmax
+  echo "err_mv = $&errmv"
+else
+  echo "error: $&bad cmp or input samples not measured; wrong and err_mv not printed"
+end
+if ntd = 9
+  let tdns = 1e9 * tdmax
+  echo "t_dec_ns = $&tdns"
+else
+  echo "error: decision time measured in $&ntd of 9 trials; t_dec_ns not printed"
+end
+if kv >= 0
+  let kmv = 1e3 * kv
+  echo "kick_mv = $&kmv"
+end
+if (ia < 0.5) & (ib < 0.5) & (ic < 0.5)
+  let ion = -1e6 * ia
+  if -1e6 * ib > ion
+    let ion = -1e6 * ib
+  end
+  if -1e6 * ic > ion
+    let ion = -1e6 * ic
+  end
+  echo "idd_ua = $&ion"
+end
+if ioff < 0.5
+  let ioffua = -1e6 * ioff
+  echo "idd_idle_ua = $&ioffua"
+end
+* --- input capacitance at the operating point: sp drives 10 kOhm into Cinp + the input ---
+ac lin 1 1meg 1meg
+let zin = v(sp) / (0 - i(vsp))
+let cin = 1 / (2 * pi * 1e6 * abs(imag(zin))) - 0.5e-12
+let cinff = 1e15 * cin
+echo "cin_ff = $&cinff"
+.endc
 
 .end

@@ -1,9 +1,8 @@
 dac: net current sunk from the input at codes 0, 1, 32 and 63
-* The DAC and its pedestal with `in` held at the TIA's input level, vdd - Vf (Vf = 0.2 V),
-* by a voltage source whose current is the measurement. The bits come through 1 kOhm from
+* The DAC and its pedestal, fed by the bias cell, with `in` held at the TIA's input level of the
+* corner (the bias cell's well level, vdd - Vf) by a source whose current is the measurement. The bits come through 1 kOhm from
 * DC sources at 0 or vdd, as the kit buffers of the logic would drive them.
 
-.param vf=0.2
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
 
 vdd vdd 0 {vdd}
@@ -11,8 +10,10 @@ vdd vdd 0 {vdd}
 * --- The DAC
 xdac vdd 0 in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped dac
 
-* --- The TIA's input: held at vdd - Vf; -i(vin) is the current sunk from it
-vin in 0 {vdd-vf}
+* --- The TIA's input: held at the well level that the bias cell sets for the core (its
+* internal node wl, vdd - Vf), by a buffer; -i(vin) is the current sunk from `in`.
+ein  ins 0 xbias.wl 0 1
+vin  in ins 0
 
 * --- Bits: code = sum of c<k> 2^k, each 0 or vdd through 1 kOhm
 vb0 s0 0 {c0*vdd}
@@ -28,31 +29,12 @@ rb4 s4 b4 1k
 vb5 s5 0 {c5*vdd}
 rb5 s5 b5 1k
 
-* --- Stand-in for the bias cell (until it exists): the two references of the DAC's
-* contract, built from kit transistors and fed by bench current sources.
-* vbn_dac: 8 diode-connected DAC units carrying 8 x 150 nA.
-ibn vdd vbn_dac 1.2u
-xr0 vbn_dac vbn_dac 0 0 sg13_lv_nmos w=0.3u l=40u
-xr1 vbn_dac vbn_dac 0 0 sg13_lv_nmos w=0.3u l=40u
-xr2 vbn_dac vbn_dac 0 0 sg13_lv_nmos w=0.3u l=40u
-xr3 vbn_dac vbn_dac 0 0 sg13_lv_nmos w=0.3u l=40u
-xr4 vbn_dac vbn_dac 0 0 sg13_lv_nmos w=0.3u l=40u
-xr5 vbn_dac vbn_dac 0 0 sg13_lv_nmos w=0.3u l=40u
-xr6 vbn_dac vbn_dac 0 0 sg13_lv_nmos w=0.3u l=40u
-xr7 vbn_dac vbn_dac 0 0 sg13_lv_nmos w=0.3u l=40u
-* vbp_ped: one pedestal unit carrying 0.65 uA, its drain x held at vdd - Vf by the cascode xpc.
-* xpc's gate vcas comes from xpd (4 copies of xpc at 4 x 0.65 uA, same density) whose source y
-* sits Vf below vdd across an rppd carrying the same 2.6 uA, as the bias cell's replica well.
-ipr vbp_ped 0 0.65u
-xpr x vbp_ped vdd vdd sg13_lv_pmos w=5u l=16u
-xpc vbp_ped vcas x vdd sg13_lv_pmos w=10u l=1u
-* 298 um of 1 um rppd: about 77 kOhm, 0.2 V at 2.6 uA typical (+-10 % at the res corners)
-xrvf vdd y 0 rppd w=1u l=298u
-xpd0 vcas vcas y vdd sg13_lv_pmos w=10u l=1u
-xpd1 vcas vcas y vdd sg13_lv_pmos w=10u l=1u
-xpd2 vcas vcas y vdd sg13_lv_pmos w=10u l=1u
-xpd3 vcas vcas y vdd sg13_lv_pmos w=10u l=1u
-icas vcas 0 2.6u
+* --- The bias cell: ibias is 10 uA into the pin from a current source with 10 MOhm beside it;
+* rst_n high (filters in use), as after start-up.
+iib  vdd ibias dc 10u
+rib  ibias 0 10meg
+vrst rst_n 0 {vdd}
+xbias vdd 0 ibias rst_n vbp vbn vbnc vbp_ped vbn_dac bias
 
 .control
 set num_threads=1

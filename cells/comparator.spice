@@ -55,8 +55,8 @@ Xs2n  sx   rdy  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 
 * --- sampling switches and capacitors ---------------------------------------------------------
 * pMOS pass the inputs (0.75 to 1.15 V, near vdd) with a full gate drive; small, for little charge
-Xswp  inp  sw   ap   vdd  sg13_lv_pmos w=0.5u l=0.13u
-Xswn  inn  sw   an   vdd  sg13_lv_pmos w=0.5u l=0.13u
+Xswp  inp  sw   ap   inp  sg13_lv_pmos w=4u l=0.13u
+Xswn  inn  sw   an   inn  sg13_lv_pmos w=4u l=0.13u
 Xcsp  ap   vss  cap_cmim w=14u l=14u
 Xcsn  an   vss  cap_cmim w=14u l=14u
 

@@ -1,0 +1,65 @@
+poplar-sense chain: the whole circuit with its calibration logic
+* The analog top as transistors (cells/poplar.spice) and the search (rtl/sar.sv) in d_cosim, as
+* the Verilator library that `make sar-lib` builds. The logic's outputs (code, en, done) reach
+* their pins through dac_bridges and kit buffers (sg13g2_buf_1), as from standard cells; cmp,
+* clk and rst_n reach the logic through adc_bridges at mid-supply.
+* Sequence: the run starts from its operating point with rst_n low (search held at code 0, bias
+* filters bypassed); rst_n rises at 1 us and the search runs on the 10 MHz clock; the 3 uA dark
+* current flows throughout, and a 30 uA photocurrent pulse with 5 ns edges runs from 3 to 3.5 us.
+* meas/chain.py prints zt_kohm (output step / 30 uA), err_mv (|out - ref| after calibration),
+* err_precal_mv (at code 0, before rst_n rises), cal_us (rst_n rise to done) and idd_ua (supply
+* current after done, analog blocks and buffers; the logic's own power is the flow's) and
+* vfwd_v (the largest vdd - in after done, the pulse's falling edge included).
+.include cells/poplar.spice
+
+vdd   vdd 0 {vdd}
+* ibias: 10 uA into the pin, a current source with 10 MOhm beside it
+iib   vdd ibias dc 10u
+rib   ibias 0 10meg
+* photodiode: 3 uA dark current, then a 30 uA pulse (5 ns edges, 3 to 3.5 us), beside 2 pF
+ipd   vdd in dc 3u pwl(0 3u 3u 3u 3.005u 33u 3.5u 33u 3.505u 3u)
+cpd   in vdd 2p
+* clock, 10 MHz, 1 ns edges; the first rising edge at 20 ns
+vclk  clk 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
+* rst_n: low, rising at 1 us with a 1 ns edge
+vrst  rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
+
+xtop  vdd 0 in out ref ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en poplar
+cl    out 0 0.5p
+clr   ref 0 0.5p
+
+* ---- the logic ---------------------------------------------------------------------------
+* vector order of rtl/sar_cosim.sv: in {clk, rst_n, cmp}, out {code[5:0], done, en}
+abrin [clk rst_n cmp] [clk_d rst_n_d cmp_d] bridge_in
+.model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
+asar  [clk_d rst_n_d cmp_d] [c5_d c4_d c3_d c2_d c1_d c0_d done_d en_d] sar_logic
+.model sar_logic d_cosim(simulation="$ROOT/build/sar/sar_cosim.so" delay=100p)
+abrout [c5_d c4_d c3_d c2_d c1_d c0_d done_d en_d] [c5 c4 c3 c2 c1 c0 donei eni] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
+* kit buffers to the pins, as the logic's standard cells drive them; 5 fF of wire on each pin
+xbf0  b0   c0    vdd 0 sg13g2_buf_1
+xbf1  b1   c1    vdd 0 sg13g2_buf_1
+xbf2  b2   c2    vdd 0 sg13g2_buf_1
+xbf3  b3   c3    vdd 0 sg13g2_buf_1
+xbf4  b4   c4    vdd 0 sg13g2_buf_1
+xbf5  b5   c5    vdd 0 sg13g2_buf_1
+xbfd  done donei vdd 0 sg13g2_buf_1
+xbfe  en   eni   vdd 0 sg13g2_buf_1
+cw0   b0   0 5f
+cw1   b1   0 5f
+cw2   b2   0 5f
+cw3   b3   0 5f
+cw4   b4   0 5f
+cw5   b5   0 5f
+cwd   done 0 5f
+cwe   en   0 5f
+cwc   cmp  0 5f
+
+.save v(vdd) v(out) v(ref) v(in) v(done) v(rst_n) v(en) v(cmp) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) i(vdd)
+
+.control
+set num_threads=1
+tran 0.2n 4u
+write chain.raw v(vdd) v(out) v(ref) v(in) v(done) v(rst_n) v(en) v(cmp) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) i(vdd)
+.endc
+.end

@@ -1,0 +1,35 @@
+poplar-sense tia_fwd: forward bias of the body-driven junctions, full scale on the dark current
+* The whole analog top as transistors, in the fixture of benches/fixture.inc, with the DAC at the
+* code that cancels the 3 uA dark current (benches/search.ctl). The photodiode is the current
+* source ipd from vdd into `in` beside 2 pF: DC at 3 uA and at 33 uA (full scale on the dark
+* current), then a 3 -> 33 -> 3 uA pulse with 5 ns edges. `out` and `ref` carry 0.5 pF each and
+* the comparator. meas/fwd.py takes every p+/n-well junction of the body-driven pMOS (source and
+* drain of MA and MB in the TIA, the replica and the bias cell's replica stack) and prints the
+* largest forward bias of any, in all three runs, as vfwd_v. The deck prints the nMOS load's
+* saturation margin at full scale, min(Vds - Vdsat) of its two devices, as load_margin_mv.
+.include cells/poplar.spice
+.include benches/fixture.inc
+ipd   vdd in dc 3u pulse(3u 33u 100n 5n 5n 600n 2u)
+cpd   in vdd 2p
+xtop  vdd 0 in out ref ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en poplar
+cl    out 0 0.5p
+clr   ref 0 0.5p
+.include benches/search.ctl
+
+.control
+op
+write fwd_dc0.raw all
+alter ipd dc = 33u
+op
+write fwd_dc30.raw all
+let m1 = @n.xtop.xtop.xcore.xmn.nsg13_lv_nmos[vds] - @n.xtop.xtop.xcore.xmn.nsg13_lv_nmos[vdss]
+let m2 = @n.xtop.xtop.xcore.xmc.nsg13_lv_nmos[vds] - @n.xtop.xtop.xcore.xmc.nsg13_lv_nmos[vdss]
+let lm = 1e3 * min(m1, m2)
+let vout_fs = v(out)
+echo "out_fs_v = $&vout_fs"
+echo "load_margin_mv = $&lm"
+alter ipd dc = 3u
+tran 0.2n 1.2u
+write fwd_tran.raw all
+.endc
+.end

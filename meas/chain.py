@@ -1,0 +1,72 @@
+"""chain post: the whole circuit's figures from its transient (benches/chain.sp).
+
+Reads chain.raw from the run's folder. Windows (the deck's sequence: rst_n rises at 1 us, the
+30 uA pulse from 3 to 3.5 us, the run ends at 4 us):
+  err_precal_mv  mean |out - ref| over 0.9-1.0 us, at code 0 before the search
+  cal_us         from rst_n's rise through mid-supply to done's
+  err_mv         mean |out - ref| over 2.9-3.0 us, after calibration (done must be high by 2.9 us)
+  idd_ua         mean supply current over 2.7-3.0 us
+  zt_kohm        (mean out over 2.9-3.0 us - mean out over 3.4-3.5 us) / 30 uA
+  vfwd_v         the largest vdd - in from done to the end (the pulse falls at 3.5 us)
+and the code found (code), read from the DAC's bit pins at 2.95 us.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from poplar_meas import MeasError, emit, find_plot, read_raw, run_dir  # noqa: E402
+
+STEP_A = 30e-6
+
+
+def window_mean(t, y, t0, t1):
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 2:
+        raise MeasError(f"fewer than two points between {t0 * 1e6:.2f} and {t1 * 1e6:.2f} us")
+    return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def rise_time(t, y, level, after=0.0):
+    idx = np.nonzero((t[1:] > after) & (y[:-1] < level) & (y[1:] >= level))[0]
+    if not idx.size:
+        return None
+    i = idx[0]
+    return float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
+
+
+def main():
+    tr = find_plot(read_raw(os.path.join(run_dir(), "chain.raw")), "Transient")
+    t = tr.scale.real
+    if t[-1] < 4.0e-6 * 0.999:
+        raise MeasError(f"the run stopped at {t[-1] * 1e6:.3f} us")
+    out, ref = tr["v(out)"].real, tr["v(ref)"].real
+    vdd = float(np.max(tr["v(rst_n)"].real))
+    t_rst = rise_time(t, tr["v(rst_n)"].real, 0.5 * vdd)
+    t_done = rise_time(t, tr["v(done)"].real, 0.5 * vdd, after=t_rst or 0.0)
+    if t_rst is None:
+        raise MeasError("rst_n never rises")
+    if t_done is None or t_done > 2.9e-6:
+        raise MeasError("done does not rise before 2.9 us")
+    code = 0
+    for k in range(6):
+        if np.interp(2.95e-6, t, tr[f"v(b{k})"].real) > 0.5 * vdd:
+            code += 1 << k
+    emit("code", code)
+    emit("err_precal_mv", 1e3 * window_mean(t, np.abs(out - ref), 0.9e-6, 1.0e-6))
+    emit("cal_us", (t_done - t_rst) * 1e6)
+    emit("err_mv", 1e3 * window_mean(t, np.abs(out - ref), 2.9e-6, 3.0e-6))
+    emit("idd_ua", -1e6 * window_mean(t, tr["i(vdd)"].real, 2.7e-6, 3.0e-6))
+    out_pre = window_mean(t, out, 2.9e-6, 3.0e-6)
+    out_post = window_mean(t, out, 3.4e-6, 3.5e-6)
+    emit("zt_kohm", (out_pre - out_post) / STEP_A / 1e3)
+    after = t >= t_done
+    emit("vfwd_v", float(np.max(tr["v(vdd)"].real[after] - tr["v(in)"].real[after])))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasError as e:
+        sys.exit(f"chain: {e}")

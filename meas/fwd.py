@@ -1,0 +1,57 @@
+"""tia_fwd post: the largest forward bias of any body-driven p+/n-well junction.
+
+Reads fwd_dc0.raw and fwd_dc30.raw (operating points at 3 uA and 33 uA) and fwd_tran.raw (the
+3 -> 33 -> 3 uA pulse) from the run's folder. For each junction the forward bias is
+v(p+ side) - v(n-well); the largest over all three runs is printed as vfwd_v, with the junction
+and the run that gave it on a line of their own.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from poplar_meas import MeasError, emit, find_plot, read_raw, run_dir, worst  # noqa: E402
+
+C = "xtop.xtop.xcore."
+B = "xtop.xtop.xbias."
+# (name, p+ node, n-well node); vdd is the sources' supply. Wells: wa/wb (TIA), war/wbr (replica),
+# wl (the bias cell's replica stack, whose two wells share the level).
+JUNCTIONS = [
+    ("tia_ma_source", "vdd", C + "wa"), ("tia_ma_drain", C + "xa", C + "wa"),
+    ("tia_mb_source", C + "xa", C + "wb"), ("tia_mb_drain", "out", C + "wb"),
+    ("replica_ma_source", "vdd", C + "war"), ("replica_ma_drain", C + "xar", C + "war"),
+    ("replica_mb_source", C + "xar", C + "wbr"), ("replica_mb_drain", "ref", C + "wbr"),
+    ("bias_ma_source", "vdd", B + "wl"), ("bias_ma_drain", B + "xab", B + "wl"),
+    ("bias_mb_source", B + "xab", B + "wl"), ("bias_mb_drain", B + "vbp_raw", B + "wl"),
+]
+
+
+def node(plot, name):
+    key = f"v({name})"
+    if key not in plot:
+        raise MeasError(f"{plot.name} has no vector {key}")
+    return plot[key].real
+
+
+def main():
+    runs = {
+        "dc_3ua": find_plot(read_raw(os.path.join(run_dir(), "fwd_dc0.raw")), "Operating"),
+        "dc_33ua": find_plot(read_raw(os.path.join(run_dir(), "fwd_dc30.raw")), "Operating"),
+        "pulse": find_plot(read_raw(os.path.join(run_dir(), "fwd_tran.raw")), "Transient"),
+    }
+    values = {}
+    for run, plot in runs.items():
+        for name, p, n in JUNCTIONS:
+            values[f"{name}@{run}"] = float(np.max(node(plot, p) - node(plot, n)))
+    key, v = worst(values, higher_is_worse=True)
+    print(f"worst junction: {key}")
+    emit("vfwd_rest_v", max(values[f"{n}@dc_3ua"] for n, _, _ in JUNCTIONS))
+    emit("vfwd_v", v)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasError as e:
+        sys.exit(f"tia_fwd: {e}")

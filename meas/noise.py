@@ -1,0 +1,53 @@
+"""tia_noise post: input-referred noise current at 1 MHz and its main contributors.
+
+Reads noise.raw (the spectral plot of benches/tia_noise.sp): inoise_spectrum in A/rtHz gives
+in_pa at 1 MHz. Each device's output noise onoise_<device> is referred to the input by the
+same gain (inoise_spectrum / onoise_spectrum) and summed in power over the device's sources;
+the five largest are printed as contrib_<n>_pa with the device named on the line before.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from poplar_meas import MeasError, emit, find_plot, read_raw, run_dir, spot_noise  # noqa: E402
+
+F0 = 1e6
+
+
+def main():
+    p = find_plot(read_raw(os.path.join(run_dir(), "noise.raw")), "Noise Spectral")
+    f = p.scale.real
+    if "inoise_spectrum" not in p or "onoise_spectrum" not in p:
+        raise MeasError("the spectral plot has no inoise_spectrum or onoise_spectrum")
+    i_in = spot_noise(f, p["inoise_spectrum"].real, F0)
+    v_out = spot_noise(f, p["onoise_spectrum"].real, F0)
+    gain = i_in / v_out
+    # Totals of each device: onoise_<device> (its sub-sources carry a further _suffix).
+    devices = {}
+    names = set(p.names)
+    for n in p.names:
+        if not n.startswith("onoise_") or n == "onoise_spectrum":
+            continue
+        dev = n[len("onoise_"):]
+        if any(dev.startswith(o[len("onoise_"):] + "_") for o in names if o != n and o.startswith("onoise_") and o != "onoise_spectrum"):
+            continue  # a sub-source of a device whose total is also there
+        devices[dev] = spot_noise(f, p[n].real, F0) * gain
+    if not devices:
+        raise MeasError("no device contributions in the spectral plot (was pts_per_summary set?)")
+    total_rss = float(np.sqrt(sum(v * v for v in devices.values())))
+    emit("in_pa", i_in * 1e12)
+    emit("contrib_rss_pa", total_rss * 1e12)
+    ranked = sorted(devices.items(), key=lambda kv: (-kv[1], kv[0]))[:5]
+    for k, (dev, v) in enumerate(ranked, 1):
+        print(f"contributor {k}: {dev}")
+        emit(f"contrib_{k}_pa", v * 1e12)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasError as e:
+        sys.exit(f"tia_noise: {e}")
