@@ -1,0 +1,201 @@
+"""Known-answer tests of the measurement code in meas/ (run by `make test`).
+
+Each case has an answer worked out here, independently of the code under test, and a tolerance
+tight enough to catch a factor of 2 or a swapped sign.
+"""
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "meas"))
+from poplar_meas import (MeasError, bandwidth, find_plot, phase_margin, read_raw,  # noqa: E402
+                         spot_noise, tian_loop_gain, worst)
+
+K_BOLTZMANN = 1.380649e-23
+
+
+def _freqs(per_decade=40, f0=1e3, f1=1e9):
+    n = int(round(per_decade * math.log10(f1 / f0))) + 1
+    return np.logspace(math.log10(f0), math.log10(f1), n)
+
+
+def write_raw(path, plotname, names, kinds, columns, cplx=False):
+    """An ngspice-style binary raw file of one plot (the scale first)."""
+    npts = len(columns[0])
+    head = [
+        "Title: test", "Date: today", f"Plotname: {plotname}",
+        f"Flags: {'complex' if cplx else 'real'}",
+        f"No. Variables: {len(names)}", f"No. Points: {npts}", "Variables:",
+    ]
+    head += [f"\t{i}\t{n}\t{k}" for i, (n, k) in enumerate(zip(names, kinds))]
+    head.append("Binary:")
+    data = np.column_stack([np.asarray(c, dtype=complex if cplx else float) for c in columns])
+    if cplx:
+        flat = np.column_stack([data.real, data.imag]).reshape(npts, 2, len(names))
+        flat = flat.transpose(0, 2, 1).reshape(-1)
+    else:
+        flat = data.reshape(-1)
+    with open(path, "wb") as fh:
+        fh.write(("\n".join(head) + "\n").encode())
+        fh.write(flat.astype("<f8").tobytes())
+
+
+# ---- bandwidth ---------------------------------------------------------------------------------
+
+def test_one_pole_bandwidth_within_2_percent(tmp_path):
+    fp = 12.3e6
+    f = _freqs()
+    h = 11.9e3 / (1 + 1j * f / fp)
+    path = tmp_path / "one_pole.raw"
+    write_raw(path, "AC Analysis", ["frequency", "v(out)"], ["frequency", "voltage"], [f, h], cplx=True)
+    ac = find_plot(read_raw(str(path)), "AC")
+    bw = bandwidth(ac.scale.real, ac["v(out)"], 100e3)
+    # |h| falls 3 dB from its 100 kHz value where (1 + (f/fp)^2) = 2 (1 + (100k/fp)^2)
+    expect = fp * math.sqrt(2 * (1 + (100e3 / fp) ** 2) - 1)
+    assert abs(bw / expect - 1) < 0.02
+
+
+# ---- phase margin ---------------------------------------------------------------------------
+
+def test_two_pole_phase_margin_within_1_degree():
+    a0, p1, p2 = 300.0, 50e3, 20e6
+    f = _freqs(f0=1e2, f1=1e10)
+    t = a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+    # crossover by bisection on |t| = 1, then the phase of the two poles there
+    lo, hi = p1, 1e10
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        mag = a0 / math.sqrt((1 + (mid / p1) ** 2) * (1 + (mid / p2) ** 2))
+        lo, hi = (mid, hi) if mag > 1 else (lo, mid)
+    fc = math.sqrt(lo * hi)
+    expect = 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
+    assert abs(phase_margin(f, t) - expect) < 1.0
+
+
+def test_phase_margin_refuses_a_loop_that_never_crosses():
+    f = _freqs()
+    with pytest.raises(MeasError):
+        phase_margin(f, 0.5 / (1 + 1j * f / 1e6))
+
+
+# ---- double injection against nodal analysis --------------------------------------------------
+
+def test_double_injection_matches_nodal_return_ratio():
+    """A transconductor (gm from node x into node o, output impedance Zo) fed back through Zf to x,
+    with Zx from x to ground; the loop is broken between o (driving side) and f (driven side)."""
+    f = _freqs(f0=1e3, f1=1e10)
+    s = 2j * math.pi * f
+    gm = 2e-3
+    zo = 1 / (1 / 8e3 + s * 0.8e-12)
+    zf = 1 / (1 / 13.5e3 + s * 0.2e-12)
+    zx = 1 / (1 / 50e3 + s * 3e-12)
+    zfb = zf + zx                         # the driven side, seen from f
+    kx = zx / zfb                         # v_x / v_f
+    # true return ratio: a unit test current in place of the controlled source
+    t_true = gm * (zo * zfb / (zo + zfb)) * kx
+    # voltage injection: v_f - v_o = 1; KCL at o: -gm v_x - v_o/zo - i_s = 0, i_s = v_f / zfb
+    v_f = 1 / (1 + (1 / zfb + gm * kx) * zo)
+    v_o = v_f - 1
+    # current injection of 1 A at the joined break node v: i_fwd + i_ret = 1
+    v = 1 / (1 / zfb + 1 / zo + gm * kx)
+    i_fwd = v / zfb
+    i_ret = v / zo + gm * kx * v
+    t = tian_loop_gain(v_f, v_o, i_fwd, i_ret)
+    assert np.allclose(t, t_true, rtol=1e-9, atol=0)
+    assert t_true[0].real > 1  # negative feedback: a positive return ratio at low frequency
+
+
+# ---- noise: ngspice's .noise of a lone resistor ----------------------------------------------
+
+NOISE_DECK = """lone resistor noise
+{models}
+iin 0 a dc 0 ac 1
+{resistor}
+.temp 27
+.control
+op
+let r_ohm = v(a) / 1e-6
+print r_ohm
+noise v(a) iin dec 10 100k 10meg 1
+setplot previous
+write noise.raw inoise_spectrum
+.endc
+.end
+"""
+
+
+def _run_noise(tmp_path, resistor, models="", spinit=""):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n" + spinit)
+    # a 1 uA DC current gives the resistance by the operating point
+    deck = NOISE_DECK.format(models=models, resistor=resistor).replace("dc 0 ac 1", "dc 1u ac 1")
+    (tmp_path / "r.sp").write_text(deck)
+    env = dict(os.environ, HOME=str(tmp_path))
+    res = subprocess.run(["ngspice", "-b", "r.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env=env, timeout=300)
+    assert res.returncode == 0, res.stdout + res.stderr
+    r_line = [ln for ln in res.stdout.splitlines() if ln.strip().startswith("r_ohm")]
+    assert r_line, res.stdout
+    r_ohm = float(r_line[-1].split("=")[1])
+    p = find_plot(read_raw(str(tmp_path / "noise.raw")), "Noise Spectral")
+    return r_ohm, spot_noise(p.scale.real, p["inoise_spectrum"].real, 1e6)
+
+
+def _expect(r_ohm):
+    return math.sqrt(4 * K_BOLTZMANN * (27 + 273.15) / r_ohm)
+
+
+def test_ideal_resistor_noise_is_4kt_over_r(tmp_path):
+    r_ohm, i_n = _run_noise(tmp_path, "r1 a 0 10k")
+    assert abs(r_ohm / 10e3 - 1) < 1e-3
+    assert abs(i_n / _expect(r_ohm) - 1) < 0.02
+
+
+def test_kit_rppd_noise_is_4kt_over_r(tmp_path):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        pytest.fail("PDK_ROOT is not set")
+    mdir = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice")
+    models = f".lib {mdir}/models/cornerRES.lib res_typ"
+    spinit = f"osdi {mdir}/osdi/r3_cmc.osdi\n"
+    r_ohm, i_n = _run_noise(tmp_path, "xr1 a 0 0 rppd w=1u l=58u", models, spinit)
+    assert 10e3 < r_ohm < 20e3   # 58 squares of about 260 Ohm
+    assert abs(i_n / _expect(r_ohm) - 1) < 0.02
+
+
+# ---- worst-of -------------------------------------------------------------------------------------
+
+def test_worst_gives_one_answer_in_both_orders():
+    values = {"tia_ma_source": 0.21, "replica_mb_drain": 0.19, "bias_ma_source": 0.23,
+              "tia_mb_drain": 0.23, "replica_ma_source": -0.4}
+    fwd = worst(dict(values.items()), higher_is_worse=True)
+    rev = worst(dict(reversed(list(values.items()))), higher_is_worse=True)
+    assert fwd == rev == ("bias_ma_source", 0.23)
+    low_fwd = worst(dict(values.items()), higher_is_worse=False)
+    low_rev = worst(dict(reversed(list(values.items()))), higher_is_worse=False)
+    assert low_fwd == low_rev == ("replica_ma_source", -0.4)
+
+
+# ---- broken inputs fail clearly ---------------------------------------------------------------------
+
+def test_truncated_raw_file_fails(tmp_path):
+    f = _freqs()
+    path = tmp_path / "cut.raw"
+    write_raw(path, "AC Analysis", ["frequency", "v(out)"], ["frequency", "voltage"],
+              [f, 1 / (1 + 1j * f / 1e7)], cplx=True)
+    blob = path.read_bytes()
+    path.write_bytes(blob[: len(blob) - 100])
+    with pytest.raises(MeasError, match="truncated"):
+        read_raw(str(path))
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(MeasError, match="missing"):
+        read_raw(str(tmp_path / "nothing.raw"))

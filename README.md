@@ -1,0 +1,78 @@
+# poplar-sense
+
+poplar-sense is a self-calibrating photodiode transimpedance front end on IHP SG13G2 (sg13_lv MOS,
+rppd, cap_cmim) for the optical port of a low-power microcontroller: one supply of 1.0 to 1.32 V,
+-40 to 85 C, a 2 pF photodiode with its cathode on vdd, 30 uA full scale, 10 MHz bandwidth. The
+input stage is body-driven: the photodiode drives the n-wells of a composite-cascode pMOS pair
+whose gates carry only bias. At each power-up a 6-bit successive-approximation search sets a
+current DAC that nulls the photodiode's dark current and the stage's own offset against a
+replica of the stage.
+
+```
+ vdd ─────┬──────────────┬────────────────────────────────────────────────┐
+          │ photodiode   │ pedestal (2.5 uA)    ┌── Rf (rppd), Cf (cmim) ─┐ │
+          ▼ (2 pF)       ▼                      │                         │ │
+  in ─────┴──────────────┴────────┬──── wells ──┤ MA/MB body-driven       ├─┴── out ──┐
+                                  │             │ composite cascode TIA ──┘           │
+            DAC: 63 x 156 nA steered nMOS sinks                               ┌───────┴────┐
+                                  ▲             replica TIA 1:4 (input open) ─┤ StrongARM  ├── cmp
+                                  │ code[5:0]                        ref ─────┤ + SR latch │
+                       ┌──────────┴──────────┐                                └─────▲──────┘
+      clk, rst_n ─────►│ search (rtl/sar.sv) │◄── cmp                   en ─────────┘
+                       └───── done, en ──────┘
+ ibias (10 uA) ──► bias: cascoded mirror, replica bias for vbp (well level vdd - 0.2 V),
+                   filtered vbp and vbn (bypassed while rst_n is low), DAC and pedestal references
+```
+
+| block | file |
+|---|---|
+| TIA (body-driven composite cascode) and its 1:4 replica | `cells/core.spice` |
+| 6-bit current DAC and pedestal | `cells/dac.spice` |
+| StrongARM comparator with clock gate and SR latch | `cells/comparator.spice` |
+| bias: cascoded mirror, replica bias for vbp, filters | `cells/bias.spice` |
+| top wiring (not a sign-off cell) | `cells/poplar.spice` |
+| calibration search | `rtl/sar.sv` (and `rtl/sar_cosim.sv` for ngspice's d_cosim) |
+
+The technique is that of "Performance Evaluation of Gate-Driven and Body-Driven MOS-Based
+Transimpedance Amplifiers", section 4.4 (the body-driven composite cascode); it is sized here
+with the architecture's two-node model and the kit's PSP cards.
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet: estimated wire loads and well
+parasitics, junction areas from the kit's models), from the `signoff run signoff/poplar.toml` of
+the CI run named under the table. "Worst" is the worst corner of typ (tt, 1.2 V, 27 C), slow (ss,
+1.0 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs); mismatch rows are over
+their samples.
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands, from the root of a clone, do all set-up on a fresh machine of the project's kind
+(ngspice, Verilator, Icarus, the ihp-sg13g2 kit under `$PDK_ROOT`, and `signoff` on PATH):
+
+    make chain     # set-up, then the whole circuit at typical: calibration from reset, then a 30 uA step
+    make test      # set-up, then the measurement tests, `signoff run` on each configuration, and the open items
+
+`make chain` prints the code the search found, the calibration time and error, the offset before
+calibration, the supply current and the transimpedance of the 30 uA step (`chain typ: code=...`).
+`make test` is what CI (`.ci/run`) calls, after installing what the project uses.
+
+The project needs `signoff`, its sign-off tool: `signoff run` judges every configuration in
+`signoff/` against the specification's locked limits (`signoff/poplar.limits.toml`, a copy that
+only the specification's owner changes). Its last line is the verdict, and only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the list of open items,
+`signoff/pending`, which `make test` prints.
+
+## Layout of the repository
+
+- `cells/`: the blocks, hand-written SPICE subcircuits with the reason for each size beside it.
+- `benches/`: plain ngspice decks, one a bench (`fixture.inc` and `search.ctl` are shared by the
+  small-signal decks: the fixture, and the search for the DAC code that cancels the dark current).
+- `meas/`: the figures that `.meas` can't give (bandwidth, phase margin by double injection, noise
+  contributors, forward bias, settling, the chain's figures), in Python with numpy.
+- `rtl/`: the search; `tests/`: the measurement tests (pytest) and the logic's benches (Icarus).
+- `signoff/`: the sign-off configuration, the locked limits, and the open items.
+- `docs/design-notes.md`: each design failure met, with its cause and fix;
+  `docs/review.md`: each finding of the design reviews, with the test or run that shows it.
