@@ -2,7 +2,7 @@ poplar-sense chain: the whole circuit with its calibration logic
 * The analog top as transistors (cells/poplar.spice) and the search (rtl/sar.sv) in d_cosim, as
 * the Verilator library that `make sar-lib` builds. The logic's outputs (code, en, done) reach
 * their pins through dac_bridges and kit buffers (sg13g2_buf_1), as from standard cells; cmp,
-* clk and rst_n reach the logic through adc_bridges at mid-supply.
+* clk and rst_n (each driven by a kit buffer) reach the logic through adc_bridges at mid-supply.
 * Sequence: the run starts from its operating point with rst_n low (search held at code 0, bias
 * filters bypassed); rst_n rises at 1 us and the search runs on the 10 MHz clock; the 3 uA dark
 * current flows throughout, and a 30 uA photocurrent pulse with 5 ns edges runs from 3 to 3.5 us.
@@ -19,10 +19,16 @@ rib   ibias 0 10meg
 * photodiode: 3 uA dark current, then a 30 uA pulse (5 ns edges, 3 to 3.5 us), beside 2 pF
 ipd   vdd in dc 3u pwl(0 3u 3u 3u 3.005u 33u 3.5u 33u 3.505u 3u)
 cpd   in vdd 2p
-* clock, 10 MHz, 1 ns edges; the first rising edge at 20 ns
-vclk  clk 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
-* rst_n: low, rising at 1 us with a 1 ns edge
-vrst  rst_n 0 pwl(0 0 1u 0 1.001u {vdd})
+* clock, 10 MHz, 1 ns edges, the first rising edge at 20 ns; rst_n low, rising at 1 us with a
+* 1 ns edge. Both reach their pins through kit buffers, as from the microcontroller's cells, on a
+* supply of their own (vdrv), so that idd_ua counts the IP alone.
+vdrv  vdrv 0 {vdd}
+vclk  clks 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
+vrst  rsts 0 pwl(0 0 1u 0 1.001u {vdd})
+xbclk clk   clks vdrv 0 sg13g2_buf_1
+xbrst rst_n rsts vdrv 0 sg13g2_buf_1
+cwclk clk   0 10f
+cwrst rst_n 0 5f
 
 xtop  vdd 0 in out ref ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en poplar
 cl    out 0 0.5p

@@ -205,6 +205,18 @@ def tian_loop_gain(v_fwd, v_ret, i_fwd, i_ret):
     return (tv * ti - 1.0) / (tv + ti + 2.0)
 
 
+def _unity_crossing(f, t):
+    """Index i and fraction x in log frequency where |t| first falls through 1 between points
+    i and i+1 (interpolated in log-log)."""
+    mag = np.abs(t)
+    idx = np.nonzero((mag[:-1] > 1.0) & (mag[1:] <= 1.0))[0]
+    if idx.size == 0:
+        raise MeasError("the loop gain never falls through one within the sweep")
+    i = idx[0]
+    m0, m1 = math.log10(mag[i]), math.log10(mag[i + 1])
+    return i, m0 / (m0 - m1)
+
+
 def phase_margin(f, t):
     """Phase margin in degrees of loop gain t(f): 180 + phase of t where |t| first falls
     through 1. The loop gain is taken as the return ratio (positive at low frequency for
@@ -215,27 +227,16 @@ def phase_margin(f, t):
         raise MeasError(f"the loop gain is below one at the first frequency ({mag[0]:.3g})")
     ph = np.unwrap(np.angle(t))
     ph = ph - 2 * math.pi * round(ph[0] / (2 * math.pi))
-    idx = np.nonzero((mag[:-1] > 1.0) & (mag[1:] <= 1.0))[0]
-    if idx.size == 0:
-        raise MeasError("the loop gain never falls through one within the sweep")
-    i = idx[0]
-    x0, x1 = math.log10(f[i]), math.log10(f[i + 1])
-    m0, m1 = math.log10(mag[i]), math.log10(mag[i + 1])
-    t_ = m0 / (m0 - m1)
-    phase = ph[i] + t_ * (ph[i + 1] - ph[i])
-    return 180.0 + math.degrees(phase)
+    i, x = _unity_crossing(f, t)
+    return 180.0 + math.degrees(ph[i] + x * (ph[i + 1] - ph[i]))
 
 
 def unity_gain_frequency(f, t):
+    """The frequency where |t| first falls through 1."""
     f, t = _check_freq(f, t)
-    mag = np.abs(t)
-    idx = np.nonzero((mag[:-1] > 1.0) & (mag[1:] <= 1.0))[0]
-    if idx.size == 0:
-        raise MeasError("the loop gain never falls through one within the sweep")
-    i = idx[0]
-    m0, m1 = math.log10(mag[i]), math.log10(mag[i + 1])
+    i, x = _unity_crossing(f, t)
     x0, x1 = math.log10(f[i]), math.log10(f[i + 1])
-    return 10 ** (x0 + m0 / (m0 - m1) * (x1 - x0))
+    return 10 ** (x0 + x * (x1 - x0))
 
 
 def spot_noise(f, density, f0):
