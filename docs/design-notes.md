@@ -67,3 +67,25 @@ instances, like its reference.
 about 13 uA for about 1 ns at `in`, since the steering pairs have no break-before-make. It settles
 well within the half clock before the strobe; calibration error in the chain is under 2 mV at
 typ and slow.
+
+## Comparator
+
+**Input switches too weak at the slow corner.** The first comparator's 0.5 um pMOS input
+switches, with their wells on vdd, measure about 266 kOhm at a 0.55 V input (ss, 1.0 V, -40 C):
+at the lowest common mode the sampling capacitors did not follow a 60 mV step, and the slow run
+gave 3-4 wrong decisions. Fix: 3 um switches, each in its own n-well tied to its input (about
+18 kOhm), and 12 x 12 um sampling capacitors in place of 14 x 14 um.
+
+**Kickback from the larger switches.** They raised the disturbance at the inputs to 3-5 mV. Fix:
+half-size dummy switches on both sides, on a separately timed gate. The peak is now 1.5-2.1 mV
+(kick_mv; 2.08 mV at fast, a spike shorter than a nanosecond), and the input error at the strobe
+instant, which is what the search sees, is under 0.24 mV at every corner (comparator_input_error).
+
+**Offset about twice its budget.** With the first sizing, a 12-sample mismatch run (a scratch
+deck outside the project's benches, typ, input ramped in 0.4 mV steps) gave sigma near 5 mV, two
+samples outside +-8 mV. Shifting one device's threshold at a time showed that the cross-coupled
+nMOS reached the input almost 1:1: the long, strongly driven input pair had almost no gain in the
+integration phase. Fix: input pair 16/0.5 (8 um^2 a side), a low-current tail, cross-coupled nMOS
+5/0.5. The same 12 seeds then gave sigma about 2.6 mV (under the 3 mV budget, on few samples).
+Decision time at slow rose from 4.3 to 6.3 ns. The whole circuit's mismatch run (cal_error_mismatch,
+20 samples at slow) includes the comparator's offset.
