@@ -24,6 +24,6 @@ yet), from the run named in the README's table of results.
 
 | id | case | handled by | test or run that shows it | status |
 |---|---|---|---|---|
-| S1 | Mismatch in the vbp replica bias moves `in` by the threshold difference times gm/gmb, and TIA and replica move together, so calibration hides it | Budget: the bias cell's stack (MA 40u/0.13u, MB 40u/0.3u) and the load mirrors' references are the small devices; their threshold mismatch, times gm/gmb of about 5, moves `in` by tens of mV. The chain prints vfwd_v (largest vdd - in after calibration, the falling edge of the 30 uA pulse included) and zt_kohm in every sample | project rows forward_bias_mismatch and transimpedance_mismatch (the 20 samples at slow, -40 and 85 C) and forward_bias_mismatch_fast, transimpedance_mismatch_fast (5 samples at fast): vdd - in 0.170-0.241 V at slow and 0.183-0.201 V at fast; zt 13.5 kOhm worst at slow, 10.9 kOhm worst at fast | shown; held |
+| S1 | Mismatch in the vbp replica bias moves `in` by the threshold difference times gm/gmb, and TIA and replica move together, so calibration hides it | Budget: the bias cell's stack (MA 40u/0.13u, MB 40u/0.3u) and the load mirrors' references are the small devices; their threshold mismatch, times gm/gmb of about 5, moves `in` by tens of mV. The chain prints vfwd_v (largest vdd - in after calibration, the falling edge of the 30 uA pulse included) and zt_kohm in every sample | project rows forward_bias_mismatch and transimpedance_mismatch (the 20 samples at slow, -40 and 85 C) and forward_bias_mismatch_fast, transimpedance_mismatch_fast (5 samples at fast): vdd - in 0.170-0.241 V at slow and 0.183-0.201 V at fast; zt 13.5 kOhm worst at slow, 10.9 kOhm worst at fast | shown |
 | S2 | The n-well carries the signal, but its series resistance and substrate capacitance were in no netlist | core holds rwa/rwb (100 Ohm) and cdwa/cdwb (92 fF) on the TIA's wells and rwar/rwbr (400 Ohm), cdwar/cdwbr (33 fF) on the replica's; the loop benches see them | tia_loop typ at 2 pF with each TIA well's resistance at 100 Ohm, 1 kOhm and 3 kOhm (hand run on signoff's deck): 93.6, 92.0 and 88.8 degrees. The layout rule (taps along both long sides, estimated well R and C kept in the extracted netlist) is in pending `layout-core` | schematic: handled; layout: not built yet |
 | S3 | The core's ports gave the loop benches nowhere to break the loop | core has ports fb and fb_r (output ends of Rf, Cf and of Rf_r, Cf_r); cells/poplar.spice joins them to out and ref; poplar_open leaves them open | tia_loop and replica_loop inject at fb and fb_r on the real cell | fixed |
