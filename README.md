@@ -45,7 +45,45 @@ the CI run named under the table. "Worst" is the worst corner of typ (tt, 1.2 V,
 1.0 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs); mismatch rows are over
 their samples.
 
-RESULTS_TABLE
+| row | limit | typ | worst (where) | status |
+|---|---|---|---|---|
+| transimpedance at 100 kHz (tia_ac) | >= 80 dBOhm | 81.5 | 80.6 (fast) | met, schematic |
+| bandwidth, -3 dB (tia_ac) | >= 10 MHz | 11.4 | 11.4 (typ) | met, schematic |
+| bandwidth, stretch | >= 20 MHz | 11.4 | 11.4 (typ) | missed (stretch, gates nothing) |
+| TIA loop phase margin, Cpd 0.5-3 pF (tia_loop) | >= 45 deg | 93.5 at 2 pF | 91.1 (slow, 2 pF) | met, schematic |
+| replica loop phase margin (replica_loop) | >= 45 deg | 64.9 | 60.0 (slow) | met, schematic |
+| input noise at 1 MHz (tia_noise) | <= 5 pA/rtHz | 2.19 | 2.42 (fast) | met, schematic (stretch 3 met too) |
+| forward bias, any body-driven junction (tia_fwd) | <= 0.35 V | 0.211 | 0.222 (slow) | met, schematic |
+| DAC net sink at code 0 (dac) | <= -2 uA | -2.56 | -2.50 (slow) | met, schematic |
+| DAC net sink at code 63 (dac) | >= 6 uA | 9.81 | 8.84 (slow) | met, schematic |
+| whole circuit, 30 uA step / 30 uA (chain; chain_typ) | >= 10 kOhm | 12.2 | 11.0 (fast) | met, schematic |
+| calibration error, 3 uA dark current (chain) | <= 20 mV | 0.57 | 1.35 (slow) | met, schematic |
+| calibration error, 20 mismatch samples, slow, -40 and 85 C | <= 20 mV | - | 4.24 (slow, -40 C, sample 8) | met, schematic |
+| calibration time (chain) | <= 2 us | 1.42 | 1.42 (slow) | met, schematic |
+| supply current after calibration, 1.2 V typ (chain) | <= 500 uA | 406 | - | met, schematic |
+| offset before calibration (chain, reported only) | - | 72.6 mV | 81.9 mV (slow) | reported |
+| start-up settling (startup) | <= 10 us | 0.88 | 2.80 (slow) | met, schematic |
+| logic bench failures; unknown outputs after reset (sar_sim) | 0; 0 | 0; 0 | - | met (logic simulation) |
+| model bandwidth error (model) | <= 10 % | - | - | not built yet (pending) |
+| logic slack; routing violations (sar_flow) | >= 0 ns; 0 | - | - | not built yet (pending) |
+
+The project's own rows (signoff/poplar.toml), from the same run:
+
+| row | limit | worst (where) | status |
+|---|---|---|---|
+| vdd - in after calibration, 30 uA pulse, 20 mismatch samples at slow | <= 0.35 V | 0.251 V (-40 C, sample 9) | met, schematic |
+| the same, 5 mismatch samples at fast | <= 0.35 V | 0.195 V (sample 3) | met, schematic |
+| whole-circuit transimpedance, 20 mismatch samples at slow | >= 10 kOhm | 13.5 kOhm (-40 C, sample 7) | met, schematic |
+| the same, 5 mismatch samples at fast | >= 10 kOhm | 10.99 kOhm (sample 4) | met, schematic |
+| comparator decision time, 1 mV | <= 10 ns | 6.3 ns (slow) | met, schematic |
+| comparator wrong decisions | 0 | 0 | met, schematic |
+| comparator input error at the strobe | <= 2 mV | 0.24 mV (slow) | met, schematic |
+
+Run: `.ci/run` on a clean clone of commit 705ca7d with the shared documents beside it and an
+empty HOME, 2026-12-23; `signoff run signoff/poplar.toml` ended SIGNOFF OPEN (24 of 27 rows met;
+the three open rows are in `signoff/pending`). The same script on a clone with nothing beside it
+also ended SIGNOFF OPEN (there the lock comparison is not applicable). Supply current counts the
+analog blocks and the logic's output buffers; the logic's own power is to come from the flow.
 
 ## Using it
 
