@@ -42,11 +42,11 @@ def main():
     if t[-1] < 4.0e-6 * 0.999:
         raise MeasError(f"the run stopped at {t[-1] * 1e6:.3f} us")
     out, ref = tr["v(out)"].real, tr["v(ref)"].real
-    vdd = float(np.max(tr["v(rst_n)"].real))
+    vdd = float(np.max(tr["v(vdd)"].real))
     t_rst = rise_time(t, tr["v(rst_n)"].real, 0.5 * vdd)
-    t_done = rise_time(t, tr["v(done)"].real, 0.5 * vdd, after=t_rst or 0.0)
     if t_rst is None:
         raise MeasError("rst_n never rises")
+    t_done = rise_time(t, tr["v(done)"].real, 0.5 * vdd, after=t_rst)
     if t_done is None or t_done > 2.9e-6:
         raise MeasError("done does not rise before 2.9 us")
     code = 0

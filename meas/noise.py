@@ -6,7 +6,6 @@ same gain (inoise_spectrum / onoise_spectrum) and summed in power over the devic
 the five largest are printed as contrib_<n>_pa with the device named on the line before.
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -26,15 +25,13 @@ def main():
     v_out = spot_noise(f, p["onoise_spectrum"].real, F0)
     gain = i_in / v_out
     # Totals of each device: onoise_<device> (its sub-sources carry a further _suffix).
+    keys = [n[len("onoise_"):] for n in p.names
+            if n.startswith("onoise_") and n != "onoise_spectrum"]
     devices = {}
-    names = set(p.names)
-    for n in p.names:
-        if not n.startswith("onoise_") or n == "onoise_spectrum":
-            continue
-        dev = n[len("onoise_"):]
-        if any(dev.startswith(o[len("onoise_"):] + "_") for o in names if o != n and o.startswith("onoise_") and o != "onoise_spectrum"):
+    for dev in keys:
+        if any(dev.startswith(other + "_") for other in keys if other != dev):
             continue  # a sub-source of a device whose total is also there
-        devices[dev] = spot_noise(f, p[n].real, F0) * gain
+        devices[dev] = spot_noise(f, p["onoise_" + dev].real, F0) * gain
     if not devices:
         raise MeasError("no device contributions in the spectral plot (was pts_per_summary set?)")
     total_rss = float(np.sqrt(sum(v * v for v in devices.values())))

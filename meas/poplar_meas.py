@@ -6,7 +6,6 @@ missing, truncated or unusable input: a figure that can't be measured is never a
 """
 import math
 import os
-import re
 
 import numpy as np
 
@@ -280,16 +279,3 @@ def run_dir():
     d = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     return d
 
-
-def read_log_values(path, names):
-    """Values printed as 'name = number' in an ngspice log (the last of each)."""
-    if not os.path.isfile(path):
-        raise MeasError(f"log '{path}' is missing")
-    text = open(path, errors="replace").read()
-    out = {}
-    for n in names:
-        hits = re.findall(rf"^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)", text, re.M)
-        if not hits:
-            raise MeasError(f"log '{path}' has no value for {n}")
-        out[n] = float(hits[-1])
-    return out

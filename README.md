@@ -106,8 +106,9 @@ signed off; SIGNOFF OPEN means that everything that failed is on the list of ope
 ## Layout of the repository
 
 - `cells/`: the blocks, hand-written SPICE subcircuits with the reason for each size beside it.
-- `benches/`: plain ngspice decks, one a bench (`fixture.inc` and `search.ctl` are shared by the
-  small-signal decks: the fixture, and the search for the DAC code that cancels the dark current).
+- `benches/`: plain ngspice decks, one a bench (`fixture.inc`, `search.ctl` and `injection.ctl` are shared by the
+  small-signal decks: the fixture, the search for the DAC code that cancels the dark current, and
+  the double injection of the two loop benches).
 - `meas/`: the figures that `.meas` can't give (bandwidth, phase margin by double injection, noise
   contributors, forward bias, settling, the chain's figures), in Python with numpy.
 - `rtl/`: the search; `tests/`: the measurement tests (pytest) and the logic's benches (Icarus).
