@@ -4,8 +4,11 @@ poplar-sense tia_ac: transimpedance at 100 kHz and -3 dB bandwidth
 * plus the AC signal) beside 2 pF to its cathode (vdd). The DAC sits at the code that cancels the
 * dark current (benches/search.ctl), so `out` rests on `in` as in use. `out` and `ref` carry
 * 0.5 pF each and the comparator.
-* Figures: zt_dbohm (|out/i| at 100 kHz), bw_mhz (-3 dB from it, by meas/tia_ac.py), and the
-* operating point of MA/MB (Id, gm, gmb), from which the transimpedance estimate follows.
+* Figures: zt_dbohm (|out/i| at 100 kHz) and bw_mhz (-3 dB from it, by meas/tia_ac.py).
+* the blocks around the core, for a configuration that lists core alone
+.include cells/bias.spice
+.include cells/dac.spice
+.include cells/comparator.spice
 .include cells/poplar.spice
 .include benches/fixture.inc
 ipd   vdd in dc 3u ac 1
@@ -21,18 +24,6 @@ let vf = v(vdd) - v(in)
 let vout_in = v(out) - v(in)
 echo "vf_v = $&vf"
 echo "out_minus_in_v = $&vout_in"
-let ma_id_ua = 1e6 * @n.xtop.xtop.xcore.xma.nsg13_lv_pmos[ids]
-let ma_gm_ms = 1e3 * @n.xtop.xtop.xcore.xma.nsg13_lv_pmos[gm]
-let ma_gmb_ms = 1e3 * @n.xtop.xtop.xcore.xma.nsg13_lv_pmos[gmb]
-let mb_id_ua = 1e6 * @n.xtop.xtop.xcore.xmb.nsg13_lv_pmos[ids]
-let mb_gm_ms = 1e3 * @n.xtop.xtop.xcore.xmb.nsg13_lv_pmos[gm]
-let mb_gmb_ms = 1e3 * @n.xtop.xtop.xcore.xmb.nsg13_lv_pmos[gmb]
-echo "op_ma_id_ua = $&ma_id_ua"
-echo "op_ma_gm_ms = $&ma_gm_ms"
-echo "op_ma_gmb_ms = $&ma_gmb_ms"
-echo "op_mb_id_ua = $&mb_id_ua"
-echo "op_mb_gm_ms = $&mb_gm_ms"
-echo "op_mb_gmb_ms = $&mb_gmb_ms"
 ac dec 40 1k 1g
 let zt = mag(v(out))
 meas ac zt100k find zt at=100k

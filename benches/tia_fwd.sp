@@ -5,8 +5,9 @@ poplar-sense tia_fwd: forward bias of the body-driven junctions, full scale on t
 * current), then a 3 -> 33 -> 3 uA pulse with 5 ns edges. `out` and `ref` carry 0.5 pF each and
 * the comparator. meas/fwd.py takes every p+/n-well junction of the body-driven pMOS (source and
 * drain of MA and MB in the TIA, the replica and the bias cell's replica stack) and prints the
-* largest forward bias of any, in all three runs, as vfwd_v. The deck prints the nMOS load's
-* saturation margin at full scale, min(Vds - Vdsat) of its two devices, as load_margin_mv.
+* largest forward bias of any, in all three runs, as vfwd_v. The deck prints the transimpedance
+* over the whole range (zt_fs_kohm) and over its last 2 uA (zt_top_kohm), which falls as soon as
+* the nMOS load leaves saturation at full scale.
 .include cells/poplar.spice
 .include benches/fixture.inc
 ipd   vdd in dc 3u pulse(3u 33u 100n 5n 5n 600n 2u)
@@ -19,15 +20,21 @@ clr   ref 0 0.5p
 .control
 op
 write fwd_dc0.raw all
+let vout = v(out)
+set vout_dark = $&vout
+alter ipd dc = 31u
+op
+let vout = v(out)
+set vout_31 = $&vout
 alter ipd dc = 33u
 op
 write fwd_dc30.raw all
-let m1 = @n.xtop.xtop.xcore.xmn.nsg13_lv_nmos[vds] - @n.xtop.xtop.xcore.xmn.nsg13_lv_nmos[vdss]
-let m2 = @n.xtop.xtop.xcore.xmc.nsg13_lv_nmos[vds] - @n.xtop.xtop.xcore.xmc.nsg13_lv_nmos[vdss]
-let lm = 1e3 * min(m1, m2)
+let zt_fs = ($vout_dark - v(out)) / 30e-3
+let zt_top = ($vout_31 - v(out)) / 2e-3
 let vout_fs = v(out)
 echo "out_fs_v = $&vout_fs"
-echo "load_margin_mv = $&lm"
+echo "zt_fs_kohm = $&zt_fs"
+echo "zt_top_kohm = $&zt_top"
 alter ipd dc = 3u
 tran 0.2n 1.2u
 write fwd_tran.raw all

@@ -1,19 +1,7 @@
-* poplar-sense: bias -- cascoded mirror of ibias, replica bias for vbp, filtered bias lines
-*
-* Hand-written. One 10 uA reference current flows into `ibias`; everything here is a ratio of
-* it. Outputs:
-*   vbn, vbnc : gate and cascode gate of the TIA's and replica's nMOS loads (core: 26 x the
-*               2-finger reference, 260 uA; replica 6.5 x, 65 uA).
-*   vbp       : common gate of MA/MB. From a diode-connected 1:20 copy of the core's MA/MB
-*               stack whose n-well is held at vdd - Vf (Vf = 10 uA x 20 kOhm rppd, about
-*               0.2 V, +-10 % with the resistor, nearly flat in temperature), so the core's loop
-*               settles with its wells, `in`, at vdd - Vf at every corner.
-*   vbn_dac, vbp_ped : references for the DAC's sinks and its pedestal, to the DAC cell's contract.
-* vbp and vbn reach the core through RC filters (rppd + cap_cmim, returned to vdd and vss) so
-* that the bias lines add little noise at 1 MHz; a kit-MOS switch shorts each filter resistor
-* while rst_n is low, for a fast start-up, and opens at its rise.
+* poplar-sense bias: cascoded mirror of ibias, replica bias for vbp, filtered bias lines
+* Hand-written. Every current is a ratio of the 10 uA that flows into ibias.
 
-.subckt bias vdd vss ibias rst_n vbp vbn vbnc vbp_ped vbn_dac
+.subckt bias vdd vss ibias rst_n vbp vbn vbnc vbp_r vbnc_r vbp_ped vbn_dac
 
 * ---- nMOS reference: low-voltage cascode mirror ------------------------------------------
 * Unit: 8u/2u finger. The reference is 2 fingers at 10 uA; its gate is the input node itself
@@ -23,6 +11,10 @@ xmc0  ibias vbnc  nr0   vss  sg13_lv_nmos w=16u l=0.5u ng=2
 * Cascode gate: a long diode (2u/8u) at 5 uA sits about 0.2 V above the cascode's own Vgs, so
 * the reference and load bottoms see Vds of about 0.15 to 0.2 V, as in the core.
 xmbc  vbnc  vbnc  vss  vss  sg13_lv_nmos w=2u l=8u ng=1
+* the replica's cascode gate has a diode of its own, and vbnc 10 pF to vss, because MC's
+* gate-to-drain capacitance pulls vbnc with out and, through the reference's cascode, ibias too
+xmbcr vbnc_r vbnc_r vss vss sg13_lv_nmos w=2u l=8u ng=1
+xcbc  vbnc  vss  cap_cmim w=81.6u l=81.6u
 
 * ---- pMOS mirror: sources for the diode-connected references ------------------------------
 * One reference finger (5 uA) feeds a pMOS diode of 8 fingers of 2u/2u (0.625 uA a finger);
@@ -34,6 +26,7 @@ xmbc  vbnc  vbnc  vss  vss  sg13_lv_nmos w=2u l=8u ng=1
 xmn1  vpm   ibias vss   vss  sg13_lv_nmos w=8u l=2u ng=1
 xmp0  vpm   vpm   vdd   vdd  sg13_lv_pmos w=16u l=2u ng=8
 xmp1  vbnc  vpm   vdd   vdd  sg13_lv_pmos w=16u l=2u ng=8
+xmp2  vbnc_r vpm  vdd   vdd  sg13_lv_pmos w=16u l=2u ng=8
 
 * ---- well level: vdd - Vf ------------------------------------------------------------------
 * 10 uA (2 fingers) through 77 squares of rppd (20 kOhm): Vf = 0.2 V.
@@ -43,26 +36,28 @@ xmc2  wl    vbnc  nw2   vss  sg13_lv_nmos w=16u l=0.5u ng=2
 
 * ---- replica bias for vbp: diode-connected 1:20 MA/MB stack ---------------------------------
 * 4 fingers each of the core's MA (10u/0.13u) and MB (10u/0.3u), wells on wl, at the core's
-* current density: 13 uA (sink 20.8u/2u, 1.3 x the reference).
-xmab  xab   vbp_raw vdd  wl   sg13_lv_pmos w=40u l=0.13u ng=4
-xmbb  vbp_raw vbp_raw xab wl  sg13_lv_pmos w=40u l=0.3u ng=4
+* current density: 13 uA (sink 20.8u/2u, 1.3 x the reference). Its output vbp_r feeds the
+* replica directly and the TIA through the filter below.
+xmab  xab   vbp_r vdd  wl   sg13_lv_pmos w=40u l=0.13u ng=4
+xmbb  vbp_r vbp_r xab wl  sg13_lv_pmos w=40u l=0.3u ng=4
 xmn3  nb3   ibias vss  vss  sg13_lv_nmos w=20.8u l=2u ng=2
-xmc3  vbp_raw vbnc nb3  vss  sg13_lv_nmos w=20.8u l=0.5u ng=2
+xmc3  vbp_r vbnc nb3  vss  sg13_lv_nmos w=20.8u l=0.5u ng=2
 
 * ---- reset inverter (rst_n -> rst) ---------------------------------------------------------
 xmpi  rst   rst_n vdd   vdd  sg13_lv_pmos w=1u l=0.13u
 xmni  rst   rst_n vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 
-* ---- vbp filter: 1 MOhm rppd (3846 squares of 0.5 um) and 10 pF cap_cmim to vdd ------------
-* At 1 MHz the resistor's own noise reaches vbp as sqrt(4kT/R)/(2 pi f C), about 2 nV/rtHz,
-* and the core turns that into about 0.8 pA/rtHz at `in` (gm/gmb times 1/Rf).
-xrfp  vbp_raw vbp  vss  rppd w=0.5u l=1923u
-xcfp  vdd   vbp   cap_cmim w=81.6u l=81.6u
+* ---- vbp filter: 1 MOhm rppd (3846 squares of 0.5 um) and 30 pF cap_cmim to vdd ------------
+* 30 pF rather than the 10 pF that noise needs: MB's gate-to-drain capacitance pulls vbp with
+* out, and with 10 pF that feedback through the gate halved the loop gain from 100 kHz up.
+xrfp  vbp_r vbp  vss  rppd w=0.5u l=1923u
+xcfp  vdd   vbp   cap_cmim w=141u l=141u
 * Bypass: a transmission gate, on while rst_n is low. vbp sits near mid-supply (0.5 V at 1.0 V,
 * -40 C), where each half sees only 0.5 V of drive: 10 um halves keep the bypass near 10 kOhm
-* against the 10 pF and the core's gates (2 um halves left vbp 0.1 V off after 3 us at slow).
-xswp1 vbp_raw rst_n vbp vdd sg13_lv_pmos w=10u l=0.13u
-xswn1 vbp_raw rst   vbp vss sg13_lv_nmos w=10u l=0.13u
+* against the filter capacitor and the core's gates (2 um halves left vbp 0.1 V off after 3 us
+* at slow with 10 pF).
+xswp1 vbp_r rst_n vbp vdd sg13_lv_pmos w=10u l=0.13u
+xswn1 vbp_r rst   vbp vss sg13_lv_nmos w=10u l=0.13u
 
 * ---- vbn filter: the same, returned to vss --------------------------------------------------
 xrfn  ibias vbn  vss  rppd w=0.5u l=1923u

@@ -6,8 +6,8 @@
 * loops there; poplar joins fb to out and fb_r to ref, as in the product.
 
 .subckt poplar_open vdd vss in out fb ref fb_r ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en
-xbias vdd vss ibias rst_n vbp vbn vbnc vbp_ped vbn_dac bias
-xcore vdd vss in out fb in_r ref fb_r vbp vbn vbnc core
+xbias vdd vss ibias rst_n vbp vbn vbnc vbp_r vbnc_r vbp_ped vbn_dac bias
+xcore vdd vss in out fb in_r ref fb_r vbp vbn vbnc vbp_r ibias vbnc_r core
 xdac  vdd vss in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped dac
 * cmp = 1 when out is above ref: the DAC sinks too much, the bit under trial is cleared.
 xcmp  vdd vss out ref clk en cmp comparator

@@ -39,7 +39,7 @@ def rise_time(t, y, level, after=0.0):
 def main():
     tr = find_plot(read_raw(os.path.join(run_dir(), "chain.raw")), "Transient")
     t = tr.scale.real
-    if t[-1] < 4.0e-6 * 0.999:
+    if t[-1] < 4.1e-6 * 0.999:
         raise MeasError(f"the run stopped at {t[-1] * 1e6:.3f} us")
     out, ref = tr["v(out)"].real, tr["v(ref)"].real
     vdd = float(np.max(tr["v(vdd)"].real))
@@ -61,6 +61,9 @@ def main():
     out_pre = window_mean(t, out, 2.9e-6, 3.0e-6)
     out_post = window_mean(t, out, 3.4e-6, 3.5e-6)
     emit("zt_kohm", (out_pre - out_post) / STEP_A / 1e3)
+    pulse = t >= 3.0e-6
+    ref_pre = window_mean(t, ref, 2.9e-6, 3.0e-6)
+    emit("ref_shift_mv", 1e3 * float(np.max(np.abs(ref[pulse] - ref_pre))))
     after = t >= t_done
     emit("vfwd_v", float(np.max(tr["v(vdd)"].real[after] - tr["v(in)"].real[after])))
 

@@ -13,17 +13,19 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from poplar_meas import MeasError, emit, find_plot, read_raw, run_dir, worst  # noqa: E402
 
+T = "xtop.xtop."
 C = "xtop.xtop.xcore."
 B = "xtop.xtop.xbias."
-# (name, p+ node, n-well node); vdd is the sources' supply. Wells: wa/wb (TIA), war/wbr (replica),
-# wl (the bias cell's replica stack, whose two wells share the level).
+# (name, p+ node, n-well node). The core's wells are `in` and `in_r`; xa and xar are labelled in
+# its layout, so the same names serve the schematic and the extracted core. The bias cell's
+# replica stack has both wells on wl.
 JUNCTIONS = [
-    ("tia_ma_source", "vdd", C + "wa"), ("tia_ma_drain", C + "xa", C + "wa"),
-    ("tia_mb_source", C + "xa", C + "wb"), ("tia_mb_drain", "out", C + "wb"),
-    ("replica_ma_source", "vdd", C + "war"), ("replica_ma_drain", C + "xar", C + "war"),
-    ("replica_mb_source", C + "xar", C + "wbr"), ("replica_mb_drain", "ref", C + "wbr"),
+    ("tia_ma_source", "vdd", "in"), ("tia_ma_drain", C + "xa", "in"),
+    ("tia_mb_source", C + "xa", "in"), ("tia_mb_drain", "out", "in"),
+    ("replica_ma_source", "vdd", T + "in_r"), ("replica_ma_drain", C + "xar", T + "in_r"),
+    ("replica_mb_source", C + "xar", T + "in_r"), ("replica_mb_drain", "ref", T + "in_r"),
     ("bias_ma_source", "vdd", B + "wl"), ("bias_ma_drain", B + "xab", B + "wl"),
-    ("bias_mb_source", B + "xab", B + "wl"), ("bias_mb_drain", B + "vbp_raw", B + "wl"),
+    ("bias_mb_source", B + "xab", B + "wl"), ("bias_mb_drain", T + "vbp_r", B + "wl"),
 ]
 
 

@@ -16,24 +16,33 @@ from poplar_meas import MeasError, emit, find_plot, read_raw, run_dir, spot_nois
 F0 = 1e6
 
 
-def main():
-    p = find_plot(read_raw(os.path.join(run_dir(), "noise.raw")), "Noise Spectral")
-    f = p.scale.real
-    if "inoise_spectrum" not in p or "onoise_spectrum" not in p:
+def contributions(plot, f0):
+    """Input-referred noise at f0 and each device's share of it, both in A/rtHz.
+
+    A device whose output noise is zero over the whole sweep (a shorted dummy, say) contributes
+    zero; one that is zero at some frequencies only is an error, like any other bad density."""
+    f = plot.scale.real
+    if "inoise_spectrum" not in plot or "onoise_spectrum" not in plot:
         raise MeasError("the spectral plot has no inoise_spectrum or onoise_spectrum")
-    i_in = spot_noise(f, p["inoise_spectrum"].real, F0)
-    v_out = spot_noise(f, p["onoise_spectrum"].real, F0)
-    gain = i_in / v_out
-    # Totals of each device: onoise_<device> (its sub-sources carry a further _suffix).
-    keys = [n[len("onoise_"):] for n in p.names
+    i_in = spot_noise(f, plot["inoise_spectrum"].real, f0)
+    gain = i_in / spot_noise(f, plot["onoise_spectrum"].real, f0)
+    # totals of each device are onoise_<device>; its sub-sources carry a further _suffix
+    keys = [n[len("onoise_"):] for n in plot.names
             if n.startswith("onoise_") and n != "onoise_spectrum"]
     devices = {}
     for dev in keys:
         if any(dev.startswith(other + "_") for other in keys if other != dev):
-            continue  # a sub-source of a device whose total is also there
-        devices[dev] = spot_noise(f, p["onoise_" + dev].real, F0) * gain
+            continue
+        density = plot["onoise_" + dev].real
+        devices[dev] = 0.0 if not np.any(density) else spot_noise(f, density, f0) * gain
     if not devices:
         raise MeasError("no device contributions in the spectral plot (was pts_per_summary set?)")
+    return i_in, devices
+
+
+def main():
+    plot = find_plot(read_raw(os.path.join(run_dir(), "noise.raw")), "Noise Spectral")
+    i_in, devices = contributions(plot, F0)
     total_rss = float(np.sqrt(sum(v * v for v in devices.values())))
     emit("in_pa", i_in * 1e12)
     emit("contrib_rss_pa", total_rss * 1e12)

@@ -199,3 +199,32 @@ def test_truncated_raw_file_fails(tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(MeasError, match="missing"):
         read_raw(str(tmp_path / "nothing.raw"))
+
+
+# ---- noise contributors ------------------------------------------------------------------------
+
+def _noise_plot(tmp_path, dummy):
+    from noise import contributions  # noqa: E402
+    f = _freqs(10, 1e5, 1e7)
+    gain = 1e4                                   # V/A from the input to the output
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum", "onoise_rf", "onoise_xm1",
+             "onoise_xm1_id", "onoise_dummy"]
+    rf = np.full_like(f, 3e-12 * gain)           # 3 pA/rtHz at the input
+    xm1 = np.full_like(f, 4e-12 * gain)          # 4 pA/rtHz at the input
+    total = np.hypot(rf, xm1)
+    columns = [f, total / gain, total, rf, xm1, xm1, dummy(f)]
+    path = tmp_path / "noise.raw"
+    write_raw(path, "Noise Spectral Density Curves", names, ["frequency"] + ["voltage"] * 6, columns)
+    return contributions(find_plot(read_raw(str(path)), "Noise Spectral"), 1e6)
+
+
+def test_noise_contributors_refer_to_the_input(tmp_path):
+    i_in, devices = _noise_plot(tmp_path, lambda f: np.zeros_like(f))
+    assert i_in == pytest.approx(5e-12, rel=1e-6)
+    assert devices == {"rf": pytest.approx(3e-12, rel=1e-6), "xm1": pytest.approx(4e-12, rel=1e-6),
+                       "dummy": 0.0}
+
+
+def test_noise_contributor_zero_at_some_frequencies_fails(tmp_path):
+    with pytest.raises(MeasError):
+        _noise_plot(tmp_path, lambda f: np.where(f > 1e6, 0.0, 1e-9))
