@@ -8,11 +8,15 @@ PYTHON ?= python3
 # every sign-off configuration in signoff/ (the locked limits file is included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+LAYOUT := $(BUILD)/layout/core.gds
+EXTRACTED := $(BUILD)/layout/core_extracted.spice
+
 .PHONY: setup chain test
 
 # ---- the README's two commands ------------------------------------------------------------
-# Set-up: the Python packages of meas/ and tests/, and the logic's library for d_cosim.
-setup: $(SAR_LIB)
+# Set-up: the Python packages of meas/ and tests/, the logic's library for d_cosim, and the
+# drawn core with its extracted netlist.
+setup: $(SAR_LIB) $(EXTRACTED)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # The whole circuit at the typical corner: calibration from reset, then the 30 uA step.
@@ -23,6 +27,7 @@ chain: setup
 # then the list of what is still open.
 test: setup
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py $(LAYOUT)
 	set -e; for cfg in $(CONFIGS); do signoff run $$cfg; done
 	@echo "---- signoff/pending: open items ----"
 	@cat signoff/pending
@@ -51,3 +56,34 @@ cosim-smoke: $(SAR_LIB)
 # The self-checking logic bench and the reset test, in Icarus.
 sar-sim:
 	bash benches/sar_sim.sh
+
+# ---- records outside CI ----------------------------------------------------------------------
+.PHONY: crossings powerup
+
+# Each block's shortest bench at the crossings: slow and hot, fast and cold, fast at 1.0 V, and
+# passives against transistors.
+crossings: setup
+	$(PYTHON) design/record.py crossings --out doc/crossings.md
+
+# Calibration after 1 us and 100 us supply ramps, rst_n at its earliest allowed rise.
+powerup: setup
+	$(PYTHON) design/record.py powerup --out doc/powerup.md
+
+# ---- the drawn core ---------------------------------------------------------------------------
+.PHONY: layout picture
+
+layout: $(EXTRACTED)
+
+# IHP's PCells load only inside klayout, and one PCell run at a time.
+$(LAYOUT): layout/core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/poplar-pcell.lock klayout -zz -r layout/core.py
+	test -s $@
+
+# Magic's netlist (-D core_extracted= leaves the project's key empty), then the project's own.
+$(EXTRACTED): $(LAYOUT) cells/core.spice layout/extracted.py signoff/core.toml
+	signoff extract signoff/core.toml core -D core_extracted= --to $(BUILD)/magic
+	$(PYTHON) layout/extracted.py $(BUILD)/magic/core.spice $(LAYOUT) $@ --top core
+
+picture: $(LAYOUT)
+	$(PYTHON) layout/picture.py
