@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Runs benches at the crossings or through power-up and writes their record (make crossings, make powerup)."""
+import argparse
+import concurrent.futures
+import datetime
+import subprocess
+import sys
+
+CONFIG = "design/design.toml"
+CROSSINGS = ["slow_hot", "fast_cold", "fast_low", "typ_pass_wcs", "typ_pass_bcs", "slow_pass_bcs", "fast_pass_wcs"]
+PLANS = {
+    "crossings": [(bench, corner, None) for corner in CROSSINGS
+                  for bench in ["tia_ac", "tia_loop", "replica_loop", "tia_noise", "tia_fwd", "tia_op",
+                                "dac", "comparator", "startup"]],
+    "powerup": [("powerup", corner, f"tramp={ramp}") for corner in ["typ", "slow", "fast"]
+                for ramp in ["1u", "100u"]],
+}
+# device probes, which the extracted core's renumbered devices don't answer
+SCHEMATIC_ONLY = {"tia_op"}
+TITLES = {
+    "crossings": "Crossings",
+    "powerup": "Power-up",
+}
+ABOUT = {
+    "crossings": "Each block's shortest bench at the crossings that the specification's ranges allow: "
+                 "slow and hot (ss, 1.0 V, 85 C, passives wcs), fast and cold (ff, 1.32 V, -40 C, bcs), "
+                 "fast at 1.0 V (ff, 85 C, bcs), and passives against transistors (tt with wcs and with bcs, "
+                 "ss at 1.0 V and -40 C with bcs, ff at 1.32 V and 85 C with wcs). The core is the extracted "
+                 "one except in tia_op, whose device probes need the schematic.",
+    "powerup": "The supply, ibias and the 3 uA dark current ramp up from zero in 1 us or 100 us; rst_n "
+               "rises 10 us after the supply reaches 90 %, the earliest rise that the datasheet allows, and "
+               "the 10 MHz clock starts 0.5 us before it. The search then runs on the extracted core.",
+}
+
+
+def run(job):
+    bench, corner, at = job
+    folder = f"build/record/{bench}.{corner}" + (f".{at.replace('=', '_')}" if at else "")
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", folder]
+    if at:
+        command += ["--at", at]
+    if bench in SCHEMATIC_ONLY:
+        command.append("--schematic")
+    done = subprocess.run(command, capture_output=True, text=True)
+    lines = [line for line in done.stdout.splitlines() if line.startswith((bench, "row "))]
+    if done.returncode or not lines:
+        lines.append(f"FAILED (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-300:]}")
+    return job, " ".join(command), lines
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("plan", choices=sorted(PLANS))
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--jobs", type=int, default=6)
+    args = parser.parse_args()
+
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(run, PLANS[args.plan]))
+
+    failed = 0
+    body = [f"# {TITLES[args.plan]}", "",
+            f"Written by `design/record.py {args.plan}` at commit {commit} on {datetime.date.today()}, "
+            f"from `signoff sim {CONFIG}` runs, one a line below. Rows are the configuration's own, judged at each run's corner.", "",
+            ABOUT[args.plan], ""]
+    for (bench, corner, at), command, lines in results:
+        body.append(f"## {bench} at {corner}" + (f", {at}" if at else ""))
+        body.append("")
+        body.append(f"    {command}")
+        body += [f"    {line}" for line in lines]
+        body.append("")
+        failed += sum(1 for line in lines if line.startswith("FAILED")
+                      or ("missed" in line and "_stretch," not in line))
+    with open(args.out, "w") as record:
+        record.write("\n".join(body))
+    print(f"{args.plan}: {len(results)} runs, {failed} misses or failures; record in {args.out}")
+
+
+if __name__ == "__main__":
+    main()

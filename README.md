@@ -26,7 +26,7 @@ replica of the stage.
 
 | block | file |
 |---|---|
-| TIA (body-driven composite cascode) and its 1:4 replica | `cells/core.spice` |
+| TIA (body-driven composite cascode) and its 1:4 replica, drawn | `cells/core.spice`, `layout/core.py` |
 | 6-bit current DAC and pedestal | `cells/dac.spice` |
 | StrongARM comparator with clock gate and SR latch | `cells/comparator.spice` |
 | bias: cascoded mirror, replica bias for vbp, filters | `cells/bias.spice` |
@@ -39,63 +39,79 @@ with the architecture's two-node model and the kit's PSP cards.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet: estimated wire loads and well
-parasitics, junction areas from the kit's models), from the `signoff run signoff/poplar.toml` of
-the CI run named under the table. "Worst" is the worst corner of typ (tt, 1.2 V, 27 C), slow (ss,
+The core (TIA and replica) is drawn: every row below simulates the project's extracted netlist of
+it (Magic's extraction of build/layout/core.gds with each device's fingers folded and the
+n-wells' junction capacitance added, by layout/extracted.py), with the DAC, comparator and bias
+cell as schematics (estimated wire loads, junction areas from the kit's models). signoff's own
+table labels such a mixed deck "schematic". Figures are from `signoff run signoff/poplar.toml` in
+the CI run named under the tables. "Worst" is the worst corner of typ (tt, 1.2 V, 27 C), slow (ss,
 1.0 V, -40 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs); mismatch rows are over
 their samples.
 
-| row | limit | typ | worst (where) | status |
+| row | limit | typ | worst (where) | core | status |
+|---|---|---|---|---|---|
+| transimpedance at 100 kHz (tia_ac) | >= 80 dBOhm | 82.3 | 81.3 (fast) | extracted | met |
+| bandwidth, -3 dB (tia_ac) | >= 10 MHz | 17.4 | 16.8 (fast) | extracted | met |
+| bandwidth, stretch | >= 20 MHz | 17.4 | 16.8 (fast) | extracted | missed (stretch, gates nothing) |
+| TIA loop phase margin, Cpd 0.5-3 pF (tia_loop) | >= 45 deg | 75.4 at 2 pF | 65.7 (slow, 0.5 pF) | extracted | met |
+| replica loop phase margin (replica_loop) | >= 45 deg | 62.9 | 55.8 (slow) | extracted | met |
+| input noise at 1 MHz (tia_noise) | <= 5 pA/rtHz | 2.01 | 2.21 (fast) | extracted | met (stretch 3 met too) |
+| forward bias, any body-driven junction (tia_fwd) | <= 0.35 V | 0.205 | 0.218 (slow) | extracted | met |
+| DAC net sink at code 0 (dac) | <= -2 uA | -2.56 | -2.50 (slow) | none | met |
+| DAC net sink at code 63 (dac) | >= 6 uA | 9.81 | 8.84 (slow) | none | met |
+| whole circuit, 30 uA step / 30 uA (chain; chain_typ) | >= 10 kOhm | 13.4 | 12.1 (fast) | extracted | met |
+| calibration error, 3 uA dark current (chain) | <= 20 mV | 1.57 | 1.57 (typ) | extracted | met |
+| calibration error, 20 mismatch samples, slow, -40 and 85 C | <= 20 mV | - | 5.93 (85 C, sample 5) | extracted | met |
+| calibration time (chain) | <= 2 us | 1.42 | 1.42 (slow) | extracted | met |
+| supply current after calibration, 1.2 V typ (chain) | <= 500 uA | 413 | - | extracted | met |
+| offset before calibration (chain, reported only) | - | 75.3 mV | 84.9 mV (slow) | extracted | reported |
+| start-up settling (startup) | <= 10 us | 1.36 | 5.79 (slow) | extracted | met |
+| logic bench failures; unknown outputs after reset (sar_sim) | 0; 0 | 0; 0 | - | - | met (logic simulation) |
+| model bandwidth error (model) | <= 10 % | - | - | - | not built yet (pending) |
+| logic slack; routing violations (sar_flow) | >= 0 ns; 0 | - | - | - | not built yet (pending) |
+
+The project's own rows (signoff/poplar.toml and signoff/core.toml), from the same run:
+
+| row | limit | worst (where) | core | status |
 |---|---|---|---|---|
-| transimpedance at 100 kHz (tia_ac) | >= 80 dBOhm | 81.5 | 80.6 (fast) | met, schematic |
-| bandwidth, -3 dB (tia_ac) | >= 10 MHz | 11.4 | 11.4 (typ) | met, schematic |
-| bandwidth, stretch | >= 20 MHz | 11.4 | 11.4 (typ) | missed (stretch, gates nothing) |
-| TIA loop phase margin, Cpd 0.5-3 pF (tia_loop) | >= 45 deg | 93.5 at 2 pF | 91.1 (slow, 2 pF) | met, schematic |
-| replica loop phase margin (replica_loop) | >= 45 deg | 64.9 | 60.0 (slow) | met, schematic |
-| input noise at 1 MHz (tia_noise) | <= 5 pA/rtHz | 2.19 | 2.42 (fast) | met, schematic (stretch 3 met too) |
-| forward bias, any body-driven junction (tia_fwd) | <= 0.35 V | 0.211 | 0.222 (slow) | met, schematic |
-| DAC net sink at code 0 (dac) | <= -2 uA | -2.56 | -2.50 (slow) | met, schematic |
-| DAC net sink at code 63 (dac) | >= 6 uA | 9.81 | 8.84 (slow) | met, schematic |
-| whole circuit, 30 uA step / 30 uA (chain; chain_typ) | >= 10 kOhm | 12.2 | 11.0 (fast) | met, schematic |
-| calibration error, 3 uA dark current (chain) | <= 20 mV | 0.57 | 1.35 (slow) | met, schematic |
-| calibration error, 20 mismatch samples, slow, -40 and 85 C | <= 20 mV | - | 4.24 (slow, -40 C, sample 8) | met, schematic |
-| calibration time (chain) | <= 2 us | 1.42 | 1.42 (slow) | met, schematic |
-| supply current after calibration, 1.2 V typ (chain) | <= 500 uA | 406 | - | met, schematic |
-| offset before calibration (chain, reported only) | - | 72.6 mV | 81.9 mV (slow) | reported |
-| start-up settling (startup) | <= 10 us | 0.88 | 2.80 (slow) | met, schematic |
-| logic bench failures; unknown outputs after reset (sar_sim) | 0; 0 | 0; 0 | - | met (logic simulation) |
-| model bandwidth error (model) | <= 10 % | - | - | not built yet (pending) |
-| logic slack; routing violations (sar_flow) | >= 0 ns; 0 | - | - | not built yet (pending) |
+| vdd - in after calibration, 30 uA pulse, 20 mismatch samples at slow | <= 0.35 V | 0.243 V (85 C, sample 7) | extracted | met |
+| the same, 5 mismatch samples at fast | <= 0.35 V | 0.198 V (sample 3) | extracted | met |
+| whole-circuit transimpedance, 20 mismatch samples at slow | >= 10 kOhm | 15.0 kOhm (-40 C, sample 10) | extracted | met |
+| the same, 5 mismatch samples at fast | >= 10 kOhm | 12.0 kOhm (sample 2) | extracted | met |
+| shift of `ref` under a 30 uA pulse (chain, reference_shift) | <= 3 mV | 1.37 mV (slow) | extracted | met |
+| transimpedance over the last 2 uA of full scale, ss, 1.0 V, 85 C (tia_fwd) | >= 10 kOhm | 14.7 kOhm | extracted | met |
+| the same, ff, 1.0 V, 85 C | >= 10 kOhm | 12.4 kOhm | extracted | met |
+| comparator decision time, 1 mV | <= 10 ns | 6.3 ns (slow) | none | met |
+| comparator wrong decisions | 0 | 0 | none | met |
+| comparator input error at the strobe | <= 2 mV | 0.24 mV (slow) | none | met |
+| bandwidth of the core alone, signoff/core.toml (tia_ac) | >= 10 MHz | see the CI run | extracted | met |
 
-The project's own rows (signoff/poplar.toml), from the same run:
+The drawn core is 256.8 x 67.5 um (17,347 um2); the kit's DRC finds no error in it and its LVS
+matches cells/core.spice (signoff/core.toml). The two kit rules that the project measures itself
+(`layout/rules.py`: LU.b and the wide-line spacing of Metal1 to Metal5 and TopMetal2) hold on it.
 
-| row | limit | worst (where) | status |
-|---|---|---|---|
-| vdd - in after calibration, 30 uA pulse, 20 mismatch samples at slow | <= 0.35 V | 0.251 V (-40 C, sample 9) | met, schematic |
-| the same, 5 mismatch samples at fast | <= 0.35 V | 0.195 V (sample 3) | met, schematic |
-| whole-circuit transimpedance, 20 mismatch samples at slow | >= 10 kOhm | 13.5 kOhm (-40 C, sample 7) | met, schematic |
-| the same, 5 mismatch samples at fast | >= 10 kOhm | 10.99 kOhm (sample 4) | met, schematic |
-| comparator decision time, 1 mV | <= 10 ns | 6.3 ns (slow) | met, schematic |
-| comparator wrong decisions | 0 | 0 | met, schematic |
-| comparator input error at the strobe | <= 2 mV | 0.24 mV (slow) | met, schematic |
+RUN_LINE
 
-Run: `.ci/run` on a clean clone of commit 705ca7d with the shared documents beside it and an
-empty HOME, 2026-12-23; `signoff run signoff/poplar.toml` ended SIGNOFF OPEN (24 of 27 rows met;
-the three open rows are in `signoff/pending`). The same script on a clone with nothing beside it
-also ended SIGNOFF OPEN (there the lock comparison is not applicable). Supply current counts the
-analog blocks and the logic's output buffers; the logic's own power is to come from the flow.
+Records outside CI, on the same design: `doc/crossings.md` (`make crossings`: each block's
+shortest bench at the crossings) and `doc/powerup.md` (`make powerup`: calibration after 1 us and
+100 us supply ramps, rst_n 10 us after the supply reaches 90 %, at the three corners).
+
+![drawn core](doc/core_layout.png)
 
 ## Using it
 
 Two commands, from the root of a clone, do all set-up on a fresh machine of the project's kind
-(ngspice, Verilator, Icarus, the ihp-sg13g2 kit under `$PDK_ROOT`, and `signoff` on PATH):
+(ngspice, Verilator, Icarus, KLayout, Magic and netgen, the ihp-sg13g2 kit under `$PDK_ROOT`, and
+`signoff` on PATH):
 
     make chain     # set-up, then the whole circuit at typical: calibration from reset, then a 30 uA step
-    make test      # set-up, then the measurement tests, `signoff run` on each configuration, and the open items
+    make test      # set-up, then the tests, `signoff run` on each configuration, and the open items
 
-`make chain` prints the code the search found, the calibration time and error, the offset before
-calibration, the supply current and the transimpedance of the 30 uA step (`chain typ: code=...`).
-`make test` is what CI (`.ci/run`) calls, after installing what the project uses.
+Set-up builds the logic's library for d_cosim, draws the core (`layout/core.py` with the kit's
+PCells in KLayout) and makes its extracted netlist. `make chain` prints the code the search
+found, the calibration time and error, the offset before calibration, the supply current, the
+shift of `ref` and the transimpedance of the 30 uA step (`chain typ: code=...`). `make test` is
+what CI (`.ci/run`) calls, after installing what the project uses.
 
 The project needs `signoff`, its sign-off tool: `signoff run` judges every configuration in
 `signoff/` against the specification's locked limits (`signoff/poplar.limits.toml`, a copy that
@@ -106,12 +122,19 @@ signed off; SIGNOFF OPEN means that everything that failed is on the list of ope
 ## Layout of the repository
 
 - `cells/`: the blocks, hand-written SPICE subcircuits with the reason for each size beside it.
-- `benches/`: plain ngspice decks, one a bench (`fixture.inc`, `search.ctl` and `injection.ctl` are shared by the
-  small-signal decks: the fixture, the search for the DAC code that cancels the dark current, and
-  the double injection of the two loop benches).
+- `layout/`: the core's drawing (`core.py`), the project's extracted netlist (`extracted.py`),
+  the two kit rules measured by the project (`rules.py`), the wells' series resistance
+  (`wells.py`) and the picture of the core (`picture.py`).
+- `benches/`: plain ngspice decks, one a bench (`fixture.inc`, `search.ctl`, `injection.ctl` and
+  `logic.inc` are shared: the fixture, the search for the DAC code that cancels the dark current,
+  the double injection of the two loop benches, and the logic in d_cosim).
 - `meas/`: the figures that `.meas` can't give (bandwidth, phase margin by double injection, noise
   contributors, forward bias, settling, the chain's figures), in Python with numpy.
-- `rtl/`: the search; `tests/`: the measurement tests (pytest) and the logic's benches (Icarus).
-- `signoff/`: the sign-off configuration, the locked limits, and the open items.
-- `docs/design-notes.md`: each design failure met, with its cause and fix;
-  `docs/review.md`: each finding of the design reviews, with the test or run that shows it.
+- `rtl/`: the search; `tests/`: the tests (pytest: measurement code, extracted netlist, layout
+  rules), the logic's benches (Icarus), planted faults (`tests/faults/`) and test inputs
+  (`tests/cases/`).
+- `signoff/`: the sign-off configurations (`poplar.toml`, `core.toml`), the locked limits, and
+  the open items. `design/`: a configuration outside CI for the crossings, power-up and the
+  schematic's operating point (`tia_op`), and the script that records them.
+- `doc/design-notes.md`: each design failure met, with its cause and fix;
+  `doc/design_review.rst`: each case of the design reviews, with the test or run that covers it.

@@ -1,6 +1,6 @@
 # poplar-sense: design notes
 
-Each design failure met while building the first cut, with its cause and its fix. Figures come
+Each design failure met, with its cause and its fix. Figures come
 from schematic simulations (`signoff sim signoff/poplar.toml BENCH --corner C --samples 0`), unless
 a note says otherwise.
 
@@ -28,7 +28,71 @@ MB's drain conductance at that headroom leaves T = gmb Rout near 7 (tia_loop pri
 (Rf - 1/gmb) T/(1+T) with Rf = 15.1 kOhm typical (58 squares of rppd) in place of the
 architecture's 13-14 kOhm gives 81.5 dBOhm at typ and 80.6 at fast (tia_ac). The margin at fast
 is 0.6 dB; a longer MB or a higher Vf would raise T at the cost of input capacitance or headroom,
-and is left for the polishing step.
+and was taken up before the core was drawn (next note).
+
+**The loop gain held down by the gate line (margins for extraction).** The first landing measured
+a loop gain T of about 7 (tia_loop t_dc_db 16.6 at typ) and a bandwidth of 11.4 MHz. A longer MB
+(L = 0.5 um) raised T by only 0.3 dB, so MB's own output resistance was not the limit. The
+output resistance at `out`, with `in` held by a 1 F capacitor in a copy of the tia_ac deck, was
+6.5 kOhm at 1 kHz but 3.5 kOhm from 100 kHz up, and it stayed at 6.7 kOhm at every frequency
+once vbp alone was held as well. MB's gate-to-drain capacitance (about 0.24 pF over 800 um)
+pulls vbp with `out` against the filter's 10 pF, and the pair's gate transconductance turns that
+into a conductance at `out` comparable to the stack's own. Fix: 30 pF on vbp (141 um square of
+cap_cmim; 60 pF gave only 1 MHz more), and no Cf beyond MB's drain-to-well junction, since the
+phase margin was 91 to 97 degrees. Rf is 60 squares. tia_ac on the schematic: 17.4 MHz and
+82.2 dBOhm at typ, at least 16.5 MHz and 81.0 dBOhm at the corners and crossings; tia_loop 69 to
+84 degrees. The replica keeps its 6 x 6 um Cf_r: without it the replica's margin fell to 46
+degrees at slow.
+
+**The reference pulled through shared bias lines.** Giving the replica the unfiltered replica bias
+(vbp_r) cut the reference's shift under a 30 uA pulse only from 29 to 14 mV at typ. A run with
+every bias line saved showed the rest: vbnc, the load cascodes' gate, moved 41 mV with `out`
+(MC's gate-to-drain capacitance against a 5 uA diode), and the shared vbn moved 0.5 mV. Fix:
+the replica's cascode gate vbnc_r comes from a diode of its own, its load's gate sits on the
+reference node (ibias) rather than on the TIA's filtered vbn, and vbnc has 10 pF to vss, because
+with 2.4 pF the slow corner still moved ibias (through the reference's own cascode on vbnc) enough
+to shift `ref` by 6.1 mV. chain: 0.70 mV at typ and 1.98 mV at slow.
+
+**The load's headroom at full scale, slow and hot.** tia_fwd at ss, 1.0 V, 85 C puts `out` at
+0.32 V at full scale, and the load's cascode leaves saturation (tia_op: -110 mV of margin). A
+wider cascode-gate diode (2u/2u for 2u/8u) lowers vbnc, but the well-level branch's cascode sits
+on vbnc too, so the well level moved: the rest forward bias rose from 0.202 to 0.221 V at typ and
+the cancelling code fell from 27 to 22. Left as it was: the transimpedance over the last 2 uA of
+the range is 14.7 kOhm there, against 15.5 kOhm over the whole range, and two project rows hold it.
+
+## Layout of the core
+
+**Pins past the end of their metal.** The first drawn core had four Pin.f_M3 errors in the kit's
+DRC: a pin box ran 0.2 um past the end of a Metal3 riser that carries a single track. Fix: each
+pin box is cut back to its metal.
+
+**Coupling between the signal nets' tracks.** The extracted netlist of an early drawing held 34 fF
+between `in` and `in_r` (their Metal2 tracks ran side by side across both rows), 28 fF between
+`in` and vbp_r, and 26 fF between `out` and `ref`, which would move the reference at full scale.
+Fix: the well taps leave downwards below the gate strap with a vdd track between `in` and `in_r`,
+the gate tracks are ordered so that vbp (not vbp_r) runs beside `in`, and a vdd track parts `out`
+from `ref`. Extracted: 2.4, 5.0 and 2.5 fF; `in` to `out` is 4.3 fF beside MB's 0.16 pF junction.
+
+**Well series resistance.** The kit's documents on this machine give no n-well sheet resistance
+(its Magic extraction file marks it TBD), so `python3 layout/wells.py` works it out from the drawn
+wells at 1 and 3 kOhm per square: each unit well, tapped along both long sides, is 52 to 66 Ohm on
+average at 1 kOhm per square (155 to 198 Ohm at 3), and eight of them in parallel put about 8 Ohm
+(25 Ohm) in series with each of MA's and MB's bodies, against a 15.6 kOhm Rf. A hand run of
+signoff's typ decks of tia_ac and tia_loop (2 pF) on the extracted core, with a resistor put
+between `in` and each folded device's body and the wells' capacitance moved behind it, gave
+17.44 MHz and 75.40 degrees with none, 17.45 MHz and 75.35 degrees with 25 Ohm, and 17.56 MHz
+and 74.88 degrees with 250 Ohm (one side tapped at 3 kOhm per square). The well's resistance is
+left out of the extracted netlist.
+
+**Wells lost from the extracted netlist.** The first run of layout/extracted.py on the core found
+the first well on `in` and then stopped: it took each well's label out of the set it shared with
+every other well of that net, so the second well on `in` had none. Fix: the label is read, not
+taken, and a test draws two wells on one labelled strap.
+
+**Silent dummies in the noise post.** On the extracted core the noise post stopped with "a noise
+density must be positive": the shorted dummy transistors make no noise at all. Fix: a device whose
+output noise is zero over the whole sweep contributes zero; one that is zero at some frequencies
+only is still an error (tests in tests/test_meas.py).
 
 ## Bias
 
