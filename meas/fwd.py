@@ -14,16 +14,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from poplar_meas import MeasError, emit, find_plot, read_raw, run_dir, worst  # noqa: E402
 
 T = "xtop.xtop."
-C = "xtop.xtop.xcore."
 B = "xtop.xtop.xbias."
-# (name, p+ node, n-well node). The core's wells are `in` and `in_r`; xa and xar are labelled in
-# its layout, so the same names serve the schematic and the extracted core. The bias cell's
-# replica stack has both wells on wl.
+# (name, p+ node, n-well node). The drawn core's wells are its ports in and in_r, and posts read
+# only its ports and labelled nets. MA's drain and MB's source (xa) sit below vdd, so their
+# junctions never lead MA's source junction and are left out. The bias cell's replica stack,
+# a schematic, has both wells on wl.
 JUNCTIONS = [
-    ("tia_ma_source", "vdd", "in"), ("tia_ma_drain", C + "xa", "in"),
-    ("tia_mb_source", C + "xa", "in"), ("tia_mb_drain", "out", "in"),
-    ("replica_ma_source", "vdd", T + "in_r"), ("replica_ma_drain", C + "xar", T + "in_r"),
-    ("replica_mb_source", C + "xar", T + "in_r"), ("replica_mb_drain", "ref", T + "in_r"),
+    ("tia_ma_source", "vdd", "in"), ("tia_mb_drain", "out", "in"),
+    ("replica_ma_source", "vdd", T + "in_r"), ("replica_mb_drain", "ref", T + "in_r"),
     ("bias_ma_source", "vdd", B + "wl"), ("bias_ma_drain", B + "xab", B + "wl"),
     ("bias_mb_source", B + "xab", B + "wl"), ("bias_mb_drain", T + "vbp_r", B + "wl"),
 ]
