@@ -84,13 +84,18 @@ The project's own rows (signoff/poplar.toml and signoff/core.toml), from the sam
 | comparator decision time, 1 mV | <= 10 ns | 6.3 ns (slow) | none | met |
 | comparator wrong decisions | 0 | 0 | none | met |
 | comparator input error at the strobe | <= 2 mV | 0.24 mV (slow) | none | met |
-| bandwidth of the core alone, signoff/core.toml (tia_ac) | >= 10 MHz | see the CI run | extracted | met |
+| bandwidth, signoff/core.toml on the core alone (tia_ac) | >= 10 MHz | 16.8 MHz (fast) | extracted | met |
 
 The drawn core is 256.8 x 67.5 um (17,347 um2); the kit's DRC finds no error in it and its LVS
 matches cells/core.spice (signoff/core.toml). The two kit rules that the project measures itself
 (`layout/rules.py`: LU.b and the wide-line spacing of Metal1 to Metal5 and TopMetal2) hold on it.
 
-RUN_LINE
+Run: `.ci/run` on a clean clone of commit 0ef9c4c with the shared documents beside it and an
+empty HOME, 2026-12-24, 6 min 49 s: 53 tests passed; `signoff run signoff/core.toml` ended
+SIGNOFF PASS (DRC, LVS, the extracted netlist, core_bandwidth, the layout fault caught) and
+`signoff run signoff/poplar.toml` SIGNOFF OPEN (27 of 30 rows met; the three open rows are in
+`signoff/pending`; the circuit fault caught). Supply current counts the analog blocks and the
+logic's output buffers; the logic's own power is to come from the flow.
 
 Records outside CI, on the same design: `doc/crossings.md` (`make crossings`: each block's
 shortest bench at the crossings) and `doc/powerup.md` (`make powerup`: calibration after 1 us and
