@@ -58,7 +58,7 @@ sar-sim:
 	bash benches/sar_sim.sh
 
 # ---- records outside CI ----------------------------------------------------------------------
-.PHONY: crossings powerup
+.PHONY: crossings powerup linearity schematic plots
 
 # Each block's shortest bench at the crossings: slow and hot, fast and cold, fast at 1.0 V, and
 # passives against transistors.
@@ -68,6 +68,18 @@ crossings: setup
 # Calibration after 1 us and 100 us supply ramps, rst_n at its earliest allowed rise.
 powerup: setup
 	$(PYTHON) design/record.py powerup --out doc/powerup.md
+
+# The DAC at every code, at the three corners.
+linearity: setup
+	$(PYTHON) design/record.py linearity --out doc/linearity.md
+
+# The TIA's benches and the chain with the core as its schematic, beside the extracted figures.
+schematic: setup
+	$(PYTHON) design/record.py schematic --out doc/schematic.md
+
+# The datasheet's plots, from the last `signoff run signoff/poplar.toml` and the linearity record.
+plots:
+	$(PYTHON) doc/plots.py
 
 # ---- the drawn core ---------------------------------------------------------------------------
 .PHONY: layout picture

@@ -14,12 +14,18 @@ PLANS = {
                                 "dac", "comparator", "startup"]],
     "powerup": [("powerup", corner, f"tramp={ramp}") for corner in ["typ", "slow", "fast"]
                 for ramp in ["1u", "100u"]],
+    "linearity": [("dac_sweep", corner, None) for corner in ["typ", "slow", "fast"]],
+    "schematic": [(bench, corner, None) for corner in ["typ", "slow", "fast"]
+                  for bench in ["tia_ac", "tia_loop", "replica_loop", "tia_noise", "tia_fwd", "startup", "chain"]],
 }
 # device probes, which the extracted core's renumbered devices don't answer
 SCHEMATIC_ONLY = {"tia_op"}
+SCHEMATIC_PLANS = {"schematic"}
 TITLES = {
     "crossings": "Crossings",
     "powerup": "Power-up",
+    "linearity": "DAC linearity",
+    "schematic": "The core as a schematic",
 }
 ABOUT = {
     "crossings": "Each block's shortest bench at the crossings that the specification's ranges allow: "
@@ -27,6 +33,11 @@ ABOUT = {
                  "fast at 1.0 V (ff, 85 C, bcs), and passives against transistors (tt with wcs and with bcs, "
                  "ss at 1.0 V and -40 C with bcs, ff at 1.32 V and 85 C with wcs). The core is the extracted "
                  "one except in tia_op, whose device probes need the schematic.",
+    "schematic": "The benches of the TIA's rows and the chain at the three corners with the core as its "
+                 "schematic (`--schematic`: kit devices only, no wiring or well capacitance), beside the "
+                 "extracted figures of the CI run, for the datasheet.",
+    "linearity": "The DAC and its pedestal with the bias cell, `in` held at the well level, at each of the "
+                 "64 codes (schematic). DNL and INL are in LSB, against the line through the end points.",
     "powerup": "The supply, ibias and the 3 uA dark current ramp up from zero in 1 us or 100 us; rst_n "
                "rises 10 us after the supply reaches 90 %, the earliest rise that the datasheet allows, and "
                "the 10 MHz clock starts 0.5 us before it. The search then runs on the extracted core.",
@@ -34,18 +45,18 @@ ABOUT = {
 
 
 def run(job):
-    bench, corner, at = job
-    folder = f"build/record/{bench}.{corner}" + (f".{at.replace('=', '_')}" if at else "")
+    plan, bench, corner, at = job
+    folder = f"build/record/{plan}/{bench}.{corner}" + (f".{at.replace('=', '_')}" if at else "")
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", folder]
     if at:
         command += ["--at", at]
-    if bench in SCHEMATIC_ONLY:
+    if bench in SCHEMATIC_ONLY or plan in SCHEMATIC_PLANS:
         command.append("--schematic")
     done = subprocess.run(command, capture_output=True, text=True)
     lines = [line for line in done.stdout.splitlines() if line.startswith((bench, "row "))]
     if done.returncode or not lines:
         lines.append(f"FAILED (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-300:]}")
-    return job, " ".join(command), lines
+    return job[1:], " ".join(command), lines
 
 
 def main():
@@ -57,7 +68,7 @@ def main():
 
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(run, PLANS[args.plan]))
+        results = list(pool.map(run, [(args.plan, *job) for job in PLANS[args.plan]]))
 
     failed = 0
     body = [f"# {TITLES[args.plan]}", "",

@@ -228,3 +228,26 @@ def test_noise_contributors_refer_to_the_input(tmp_path):
 def test_noise_contributor_zero_at_some_frequencies_fails(tmp_path):
     with pytest.raises(MeasError):
         _noise_plot(tmp_path, lambda f: np.where(f > 1e6, 0.0, 1e-9))
+
+
+# ---- DAC linearity -----------------------------------------------------------------------------
+
+def test_dac_linearity_known_steps(tmp_path):
+    from dac_sweep import linearity, read_sweep
+    # 200 nA steps from -2.5 uA, but the MSB's step is 0.5 LSB too long: the end-point line then
+    # has a LSB of (63*0.2 + 0.1)/63 uA, the step at 31->32 a DNL of 1.5/1.00794 - 1
+    codes = np.arange(64)
+    isink = -2.5 + 0.2 * codes + 0.1 * (codes >= 32)
+    lsb, dnl, inl = linearity(isink)
+    expected_lsb = (63 * 0.2 + 0.1) / 63
+    assert lsb == pytest.approx(expected_lsb, rel=1e-9)
+    assert dnl == pytest.approx(0.3 / expected_lsb - 1, rel=1e-6)
+    assert inl == pytest.approx((0.1 - 32 * 0.1 / 63) / expected_lsb, rel=1e-6)
+    path = tmp_path / "dac_sweep.txt"
+    path.write_text("".join(f"{k} {v}\n" for k, v in zip(codes, isink)))
+    assert np.allclose(read_sweep(str(path)), isink)
+    path.write_text("".join(f"{k} {v}\n" for k, v in zip(codes[:40], isink)))
+    with pytest.raises(MeasError):
+        read_sweep(str(path))
+    with pytest.raises(MeasError):
+        linearity(isink[::-1])

@@ -1,6 +1,6 @@
 # Crossings
 
-Written by `design/record.py crossings` at commit a997d17 on 2026-12-24, from `signoff sim design/design.toml` runs, one a line below. Rows are the configuration's own, judged at each run's corner.
+Written by `design/record.py crossings` at commit 26dd0e0 on 2026-12-24, from `signoff sim design/design.toml` runs, one a line below. Rows are the configuration's own, judged at each run's corner.
 
 Each block's shortest bench at the crossings that the specification's ranges allow: slow and hot (ss, 1.0 V, 85 C, passives wcs), fast and cold (ff, 1.32 V, -40 C, bcs), fast at 1.0 V (ff, 85 C, bcs), and passives against transistors (tt with wcs and with bcs, ss at 1.0 V and -40 C with bcs, ff at 1.32 V and 85 C with wcs). The core is the extracted one except in tia_op, whose device probes need the schematic.
 
