@@ -94,7 +94,8 @@ Run: `.ci/run` on a clean clone of commit 0ef9c4c with the shared documents besi
 empty HOME, 2026-12-24, 6 min 49 s: 53 tests passed; `signoff run signoff/core.toml` ended
 SIGNOFF PASS (DRC, LVS, the extracted netlist, core_bandwidth, the layout fault caught) and
 `signoff run signoff/poplar.toml` SIGNOFF OPEN (27 of 30 rows met; the three open rows are in
-`signoff/pending`; the circuit fault caught). Supply current counts the analog blocks and the
+`signoff/pending`; the circuit fault caught). The same script on a clone with nothing beside it
+ended the same way (there the lock comparison is not applicable). Supply current counts the analog blocks and the
 logic's output buffers; the logic's own power is to come from the flow.
 
 Records outside CI, on the same design: `doc/crossings.md` (`make crossings`: each block's
