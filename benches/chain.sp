@@ -1,15 +1,6 @@
 poplar-sense chain: the whole circuit with its calibration logic
-* The analog top as transistors (cells/poplar.spice) and the search (rtl/sar.sv) in d_cosim, as
-* the Verilator library that `make sar-lib` builds. The logic's outputs (code, en, done) reach
-* their pins through dac_bridges and kit buffers (sg13g2_buf_1), as from standard cells; cmp,
-* clk and rst_n (each driven by a kit buffer) reach the logic through adc_bridges at mid-supply.
-* Sequence: the run starts from its operating point with rst_n low (search held at code 0, bias
-* filters bypassed); rst_n rises at 1 us and the search runs on the 10 MHz clock; the 3 uA dark
-* current flows throughout, and a 30 uA photocurrent pulse with 5 ns edges runs from 3 to 3.5 us.
-* meas/chain.py prints zt_kohm (output step / 30 uA), err_mv (|out - ref| after calibration),
-* err_precal_mv (at code 0, before rst_n rises), cal_us (rst_n rise to done) and idd_ua (supply
-* current after done, analog blocks and buffers; the logic's own power is the flow's) and
-* vfwd_v (the largest vdd - in after done, the pulse's falling edge included).
+* the run starts from its operating point with rst_n low; the supply of the clock and reset
+* buffers is their own, so that idd_ua counts the IP alone
 .include cells/poplar.spice
 
 vdd   vdd 0 {vdd}

@@ -1,41 +1,6 @@
 poplar-sense comparator: decisions at 1 mV, decision time, kickback, input capacitance, supply current
-*
-* The comparator strobes at 10 MHz (clk high = evaluate) as it does during calibration. Each input
-* is the TIA's or the replica's output as the comparator sees it: a level through 10 kOhm, with
-* 0.5 pF to vss. Three common modes scaled to the supply: vdd - 0.45, vdd - 0.25 and vdd - 0.05
-* (0.75, 0.95 and 1.15 V at 1.2 V). At each, six differential levels v(inp) - v(inn) follow one
-* another as the search's trials do, two clocks each, and change 1 ns after a rising clock edge:
-* the strobe at that edge answers the old level and is not taken; the next one is.
-*   L0 +1 mV, L1 -1 mV, L2 +60 mV, L3 -1 mV, L4 -60 mV, L5 +1 mV
-* 60 mV is the largest step of the search (its MSB); L3 and L5 are 1 mV decisions right after a
-* large one of the other sign (memory in the latch or on the inputs would show there). Between
-* common modes en is low for two clock periods with the clock running, and it is low for good at
-* the end. en changes only while clk is low, as the search logic drives it.
-*
-* Schedule (clk rises at 50 + 100k ns, falls at 100k ns; cmp is taken at the falls listed):
-*   block 1, vdd - 0.45 V: en high from 0; L0 from 0, L1..L5 from 251, 451, 651, 851, 1051 ns;
-*            cmp taken at 200, 400, 600, 800, 1000, 1200 ns
-*   1205 ns  en low; 1210 ns vdd - 0.25 V, L0; 1405 ns en high
-*   block 2: L1..L5 from 1651, 1851, 2051, 2251, 2451 ns; taken at 1600, 1800, ..., 2600 ns
-*   2605 ns  en low; 2610 ns vdd - 0.05 V, L0; 2805 ns en high
-*   block 3: L1..L5 from 3051, 3251, 3451, 3651, 3851 ns; taken at 3000, 3200, ..., 4000 ns
-*   4005 ns  en low for good; the clock runs on to 4600 ns
-*
-* Figures:
-*   t_dec_ns    worst delay from clk at vdd/2 (rising) to cmp at vdd/2 over the nine 1 mV trials
-*               that change cmp (L1, L3, L5 of each block); printed only if all nine are measured
-*   wrong       wrong decisions over the 18 taken strobes, plus each en-low stretch in which cmp
-*               does not hold its value (3)
-*   kick_mv     largest |v(inp) - level| or |v(inn) - level| while the level has stood since the
-*               strobe before (so the last step has settled): the kickback of a strobe and its
-*               reset, and the en-low stretches with the clock running
-*   err_mv      largest error of v(inp) - v(inn) against the applied level at the taken strobes
-*               (kickback and settling after the 60 mV steps, as the comparator sees them)
-*   cin_ff      small-signal capacitance of one input at the operating point (reset, switches
-*               closed: as the TIA sees it while en is low), from an .ac at 1 MHz
-*   idd_ua      supply current averaged over ten whole clock periods while strobing, the largest
-*               of the three common modes
-*   idd_idle_ua supply current averaged over five clock periods with en low and the clock running
+* each input is a level through 10 kOhm with 0.5 pF, at three common modes; a level changes 1 ns
+* after a rising clock edge, so the strobe at that edge answers the old level and is not taken
 
 .param cm1 = {vdd - 0.45}
 .param cm2 = {vdd - 0.25}
@@ -46,11 +11,11 @@ poplar-sense comparator: decisions at 1 mV, decision time, kickback, input capac
 
 Vdd vdd 0 {vdd}
 
-* --- the comparator and its load: the search logic's register input and its wire, 10 fF ---
+* the comparator and its load: the search logic's register input and its wire, 10 fF
 Xdut vdd 0 inp inn clk en cmp comparator
 Ccmp cmp 0 10f
 
-* --- inputs: levels (sp, sn) through 10 kOhm, 0.5 pF to vss; an AC drive on sp for cin_ff ---
+* inputs: levels (sp, sn) through 10 kOhm, 0.5 pF to vss; an AC drive on sp for cin_ff
 Vsp sp 0 PWL(0 {cm1+s}
 + 251n {cm1+s} 252n {cm1-s} 451n {cm1-s} 452n {cm1+b} 651n {cm1+b} 652n {cm1-s}
 + 851n {cm1-s} 852n {cm1-b} 1051n {cm1-b} 1052n {cm1+s} 1210n {cm1+s} 1211n {cm2+s}
@@ -70,7 +35,7 @@ Rsn sn inn 10k
 Cinp inp 0 0.5p
 Cinn inn 0 0.5p
 
-* --- clock (10 MHz, 1 ns edges) and en, each through a logic output's resistance and a wire ---
+* clock (10 MHz, 1 ns edges) and en, each through a logic output's resistance and a wire
 Vclk clks 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
 Rclk clks clk 2k
 Cclk clk 0 5f
@@ -79,7 +44,7 @@ Ven ens 0 PWL(0 {vdd} 1205n {vdd} 1206n 0 1405n 0 1406n {vdd}
 Ren ens en 2k
 Cen en 0 5f
 
-* --- measurement helpers (outside the comparator) ---
+* measurement helpers (outside the comparator)
 * win is 1 while the level has stood since the strobe before (from 5 ns before each taken strobe
 * to the next level change) and in the en-low stretches once the common-mode step has settled
 Vwin win 0 PWL(0 0
@@ -101,7 +66,7 @@ tran 0.05n 4600n
 let vh = v(vdd)[0] / 2
 let bad = 0
 
-* --- decisions: cmp at the falling clock edge after each taken strobe ---
+* decisions: cmp at the falling clock edge after each taken strobe
 let nwrong = 0
 foreach tf 200n 600n 1200n 1600n 2000n 2600n 3000n 3400n 4000n
   let sv = -10
@@ -127,7 +92,7 @@ foreach tf 400n 800n 1000n 1800n 2200n 2400n 3200n 3600n 3800n
     end
   end
 end
-* --- en low: cmp holds the high value of the last decision (L5, +1 mV) ---
+* en low: cmp holds the high value of the last decision (L5, +1 mV)
 let hf = 0
 foreach tf 1200n 2600n 4000n
   let ta = $tf + 5e-9
@@ -144,7 +109,7 @@ foreach tf 1200n 2600n 4000n
   end
 end
 
-* --- decision time: 1 mV trials that change cmp; measured where cmp did change ---
+* decision time: 1 mV trials that change cmp; measured where cmp did change
 let tdmax = 0
 let ntd = 0
 foreach ts 350n 750n 1750n 2150n 3150n 3550n
@@ -186,7 +151,7 @@ foreach ts 1150n 2550n 3950n
   end
 end
 
-* --- differential input error at the taken strobes (clk at mid-swing, before the switches open) ---
+* differential input error at the taken strobes (clk at mid-swing, before the switches open)
 let errmax = 0
 foreach ts 150.5n 350.5n 550.5n 750.5n 950.5n 1150.5n 1550.5n 1750.5n 1950.5n 2150.5n 2350.5n 2550.5n 2950.5n 3150.5n 3350.5n 3550.5n 3750.5n 3950.5n
   let ev = -1
@@ -200,7 +165,7 @@ foreach ts 150.5n 350.5n 550.5n 750.5n 950.5n 1150.5n 1550.5n 1750.5n 1950.5n 21
   end
 end
 
-* --- kickback, supply current ---
+* kickback, supply current
 let kv = -1
 meas tran kv max v(kick) from=140n to=4600n > /dev/null
 let ia = 1
@@ -212,7 +177,7 @@ meas tran ib avg i(vdd) from=1605n to=2605n > /dev/null
 meas tran ic avg i(vdd) from=3005n to=4005n > /dev/null
 meas tran ioff avg i(vdd) from=4100n to=4600n > /dev/null
 
-* --- figures of the transient (a measurement that failed prints no figure) ---
+* figures of the transient (a measurement that failed prints no figure)
 if bad = 0
   echo "wrong = $&nwrong"
   let errmv = 1e3 * errmax
@@ -244,7 +209,7 @@ if ioff < 0.5
   let ioffua = -1e6 * ioff
   echo "idd_idle_ua = $&ioffua"
 end
-* --- input capacitance at the operating point: sp drives 10 kOhm into Cinp + the input ---
+* input capacitance at the operating point: sp drives 10 kOhm into Cinp + the input
 ac lin 1 1meg 1meg
 let zin = v(sp) / (0 - i(vsp))
 let cin = 1 / (2 * pi * 1e6 * abs(imag(zin))) - 0.5e-12

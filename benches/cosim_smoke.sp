@@ -1,18 +1,13 @@
 poplar-sense: calibration logic in d_cosim, smoke test
-* A logic smoke test, not a bench of the IP: the search runs in the Verilator library
-* (make sar-lib) against a behavioural comparator that compares the code with a "dark" value
-* in LSB. Two calibrations: dark 37.4 LSB (expect code 37), then, after a second reset,
-* dark 70 LSB, beyond the range (expect 63).
-* Run from the project's root: make cosim-smoke. The digital wiring (bridges, d_cosim, the
-* vector order) is the one for the whole-circuit bench; there the library path is
-* $ROOT/build/sar/sar_cosim.so.
+* a smoke test of the logic in d_cosim against a behavioural comparator, not a bench of the IP:
+* dark 37.4 LSB expects code 37, then after a second reset dark 70 LSB expects 63
 
 * Run by hand, outside signoff: the supply is set here.
 .param vdd=1.2
 
 Vdd vdd 0 {vdd}
 
-* ---- clock and reset: real sources through 1 kOhm, 1 ns edges ---------------------------
+* clock and reset: real sources through 1 kOhm, 1 ns edges
 * 10 MHz; the first rising edge at 20 ns, so that no clock edge meets an edge of rst_n.
 Vclk clk_src 0 PULSE(0 {vdd} 20n 1n 1n 49n 100n)
 Rclk clk_src clk 1k
@@ -22,7 +17,7 @@ Vrst rst_src 0 PWL(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 3.5u 0 3.501u {vdd})
 Rrst rst_src rst_n 1k
 Crst rst_n 0 5f
 
-* ---- the logic -------------------------------------------------------------------------
+* the logic
 * Input vector {clk, rst_n, cmp}, output vector {code[5:0], done, en}, leftmost bit first.
 Abr_in [clk rst_n cmp] [clk_d rst_n_d cmp_d] bridge_in
 .model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)
@@ -33,7 +28,7 @@ Asar [clk_d rst_n_d cmp_d] [b5_d b4_d b3_d b2_d b1_d b0_d done_d en_d] sar_logic
 Abr_out [b5_d b4_d b3_d b2_d b1_d b0_d done_d en_d] [b5 b4 b3 b2 b1 b0 done en] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
 
-* ---- behavioural front end ---------------------------------------------------------------
+* behavioural front end
 * The code in LSB, from the DAC's bit lines.
 Bcode code 0 V = (32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + v(b0)) / {vdd}
 * Dark current in LSB: 37.4 for the first calibration, 70 (beyond the range) for the second.

@@ -1,21 +1,19 @@
 dac: net current sunk from the input at codes 0, 1, 32 and 63
-* The DAC and its pedestal, fed by the bias cell, with `in` held at the TIA's input level of the
-* corner (the bias cell's well level, vdd - Vf) by a source whose current is the measurement. The bits come through 1 kOhm from
-* DC sources at 0 or vdd, as the kit buffers of the logic would drive them.
+* `in` is held at the bias cell's well level, vdd - Vf, where the core holds it
 
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0
 
 vdd vdd 0 {vdd}
 
-* --- The DAC
+* The DAC
 xdac vdd 0 in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped dac
 
-* --- The TIA's input: held at the well level that the bias cell sets for the core (its
+* The TIA's input: held at the well level that the bias cell sets for the core (its
 * internal node wl, vdd - Vf), by a buffer; -i(vin) is the current sunk from `in`.
 ein  ins 0 xbias.wl 0 1
 vin  in ins 0
 
-* --- Bits: code = sum of c<k> 2^k, each 0 or vdd through 1 kOhm
+* Bits: code = sum of c<k> 2^k, each 0 or vdd through 1 kOhm
 vb0 s0 0 {c0*vdd}
 rb0 s0 b0 1k
 vb1 s1 0 {c1*vdd}
@@ -29,7 +27,7 @@ rb4 s4 b4 1k
 vb5 s5 0 {c5*vdd}
 rb5 s5 b5 1k
 
-* --- The bias cell: ibias is 10 uA into the pin from a current source with 10 MOhm beside it;
+* The bias cell: ibias is 10 uA into the pin from a current source with 10 MOhm beside it;
 * rst_n high (filters in use), as after start-up.
 iib  vdd ibias dc 10u
 rib  ibias 0 10meg

@@ -1,19 +1,17 @@
 dac_sweep: net current sunk from the input at every code
-* The DAC and its pedestal, fed by the bias cell, with `in` held at the TIA's input level of the
-* corner (the bias cell's well level, vdd - Vf) by a source whose current is the measurement. The bits come through 1 kOhm from
-* DC sources at 0 or vdd, as the kit buffers of the logic would drive them.
+* as dac, at every code
 
 vdd vdd 0 {vdd}
 
-* --- The DAC
+* The DAC
 xdac vdd 0 in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped dac
 
-* --- The TIA's input: held at the well level that the bias cell sets for the core (its
+* The TIA's input: held at the well level that the bias cell sets for the core (its
 * internal node wl, vdd - Vf), by a buffer; -i(vin) is the current sunk from `in`.
 ein  ins 0 xbias.wl 0 1
 vin  in ins 0
 
-* --- Bits: the code from the voltage of vcode, each bit 0 or vdd through 1 kOhm
+* Bits: the code from the voltage of vcode, each bit 0 or vdd through 1 kOhm
 vcode code 0 dc 0
 bb0 s0 0 v = {vdd} * (floor(v(code)+0.5) - 2*floor((v(code)+0.5)/2))
 rb0 s0 b0 1k
@@ -28,7 +26,7 @@ rb4 s4 b4 1k
 bb5 s5 0 v = {vdd} * (floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
 rb5 s5 b5 1k
 
-* --- The bias cell, rst_n high as after start-up
+* The bias cell, rst_n high as after start-up
 iib  vdd ibias dc 10u
 rib  ibias 0 10meg
 vrst rst_n 0 {vdd}

@@ -1,10 +1,5 @@
-* poplar-sense benches: the fixture shared by the decks that hold the circuit in its calibrated
-* state (tia_ac, tia_loop, replica_loop, tia_noise, tia_fwd). Hand-written; .included by them.
-*   supply {vdd}; ibias 10 uA into the pin from a current source with 10 MOhm beside it;
-*   rst_n high (bias filters in use, as after calibration); clk and en low (the comparator
-*   idles, as in operation); the DAC code from the voltage of `vcode` (0..63), whose bits reach
-*   b0..b5 through 1 kOhm as from the logic's kit buffers. The control section of each deck sets
-*   vcode to the code that cancels the dark current (the same trials as the search).
+* fixture of the decks that hold the circuit calibrated: rst_n high, clk and en low, the code
+* from the voltage of vcode through the bits' 1 kOhm
 vdd   vdd 0 {vdd}
 iib   vdd ibias dc 10u
 rib   ibias 0 10meg

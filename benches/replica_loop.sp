@@ -1,8 +1,5 @@
 poplar-sense replica_loop: loop gain of the replica TIA by double injection, input open
-* As benches/tia_loop.sp, with the break at the replica's feedback port `fb_r` (the product joins
-* it to `ref`) and the TIA's own loop closed (fb on out). The photodiode is the 3 uA dark current
-* beside 2 pF; the DAC cancels it (benches/search.ctl); out and ref carry 0.5 pF, out also the
-* comparator. meas/loop.py prints pm_deg (and the crossover frequency).
+* as tia_loop, broken at fb_r with the TIA's own loop closed
 .include cells/poplar.spice
 .include benches/fixture.inc
 ipd   vdd in dc 3u

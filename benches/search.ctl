@@ -1,8 +1,4 @@
-* poplar-sense benches: the DAC code that cancels the dark current, found by the search's own
-* trials, MSB first: a bit stays set while `out` is still below `ref` with it (the DAC does not
-* yet sink all of the dark current and pedestal). Hand-written; .included by the decks that use
-* benches/fixture.inc, after their circuit and before their own control section, which then
-* runs with vcode at that code. Prints dark_code.
+* the code that cancels the dark current, by the search's own trials, MSB first
 .control
 set num_threads=1
 set dcode = 0

@@ -1,11 +1,5 @@
 poplar-sense startup: settling from a supply ramp
-* The whole analog top as transistors. The supply ramps 0 -> {vdd} in 1 us; ibias (10 uA into
-* the pin, 10 MOhm beside it) follows the supply over the same ramp; rst_n is held low (the bias
-* filters bypassed, the search held), as the datasheet asks until its earliest rst_n rise. The
-* photodiode's 3 uA dark current flows into `in` beside 2 pF; the DAC sits at code 0 (the
-* search's reset code); clk and en are low. `out` and `ref` carry 0.5 pF and the comparator.
-* meas/startup.py reads the waveforms and prints settle_us: from the supply at 90 % until out,
-* ref, vbp and vbn stay within 1 mV of their final values.
+* rst_n stays low, as the datasheet asks until its earliest rst_n rise
 .include cells/poplar.spice
 vdd   vdd 0 pwl(0 0 1u {vdd})
 iib   vdd ibias pwl(0 0 1u 10u)

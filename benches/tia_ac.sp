@@ -1,10 +1,4 @@
 poplar-sense tia_ac: transimpedance at 100 kHz and -3 dB bandwidth
-* The whole analog top (TIA, replica, DAC, comparator, bias) as transistors, in the fixture of
-* benches/fixture.inc. The photodiode is a current source from vdd into `in` (3 uA dark current
-* plus the AC signal) beside 2 pF to its cathode (vdd). The DAC sits at the code that cancels the
-* dark current (benches/search.ctl), so `out` rests on `in` as in use. `out` and `ref` carry
-* 0.5 pF each and the comparator.
-* Figures: zt_dbohm (|out/i| at 100 kHz) and bw_mhz (-3 dB from it, by meas/tia_ac.py).
 * the blocks around the core, for a configuration that lists core alone
 .include cells/bias.spice
 .include cells/dac.spice

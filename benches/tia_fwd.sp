@@ -1,13 +1,5 @@
 poplar-sense tia_fwd: forward bias of the body-driven junctions, full scale on the dark current
-* The whole analog top as transistors, in the fixture of benches/fixture.inc, with the DAC at the
-* code that cancels the 3 uA dark current (benches/search.ctl). The photodiode is the current
-* source ipd from vdd into `in` beside 2 pF: DC at 3 uA and at 33 uA (full scale on the dark
-* current), then a 3 -> 33 -> 3 uA pulse with 5 ns edges. `out` and `ref` carry 0.5 pF each and
-* the comparator. meas/fwd.py takes the p+/n-well junctions of the body-driven pMOS (those on
-* vdd and on the outputs in the TIA and the replica, and all four in the bias stack) and prints the
-* largest forward bias of any, in all three runs, as vfwd_v. The deck prints the transimpedance
-* over the whole range (zt_fs_kohm) and over its last 2 uA (zt_top_kohm), which falls as soon as
-* the nMOS load leaves saturation at full scale.
+* the transimpedance over the last 2 uA falls as soon as the load leaves saturation
 .include cells/poplar.spice
 .include benches/fixture.inc
 ipd   vdd in dc 3u pulse(3u 33u 100n 5n 5n 600n 2u)

@@ -1,10 +1,5 @@
 poplar-sense tia_noise: input-referred noise current at 1 MHz
-* The whole analog top as transistors, in the fixture of benches/fixture.inc, with the DAC at the
-* code that cancels the 3 uA dark current (benches/search.ctl) and the bias lines and their
-* filters in place. The photodiode is the current source ipd from vdd into `in` (the noise
-* input) beside 2 pF; `out` and `ref` carry 0.5 pF each and the comparator. .noise refers the
-* output noise at `out` to ipd; meas/noise.py prints in_pa at 1 MHz and the largest contributors,
-* each referred to the input. The sparse solver is ngspice's default (KLU breaks .noise).
+* ngspice's default sparse solver, since KLU breaks .noise
 .include cells/poplar.spice
 .include benches/fixture.inc
 ipd   vdd in dc 3u ac 1

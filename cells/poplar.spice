@@ -1,9 +1,5 @@
-* poplar-sense: top wiring of the analog blocks (hand-written). Included by the benches; not a
-* sign-off cell. The calibration logic (rtl/sar.sv) drives b0..b5 (code[5:0]) and en, and reads
-* cmp; in the whole-circuit bench it runs in ngspice through d_cosim behind kit buffers.
-*
-* poplar_open has the feedback ends fb and fb_r as ports, for the loop benches to break the
-* loops there; poplar joins fb to out and fb_r to ref, as in the product.
+* poplar-sense top: wiring of the analog blocks, not a sign-off cell
+* poplar_open brings out fb and fb_r for the loop benches; poplar joins them to out and ref
 
 .subckt poplar_open vdd vss in out fb ref fb_r ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en
 xbias vdd vss ibias rst_n vbp vbn vbnc vbp_r vbnc_r vbp_ped vbn_dac bias
