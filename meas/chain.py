@@ -1,15 +1,4 @@
-"""chain post: the whole circuit's figures from its transient (benches/chain.sp).
-
-Reads chain.raw from the run's folder. Windows (the deck's sequence: rst_n rises at 1 us, the
-30 uA pulse from 3 to 3.5 us, the run ends at 4 us):
-  err_precal_mv  mean |out - ref| over 0.9-1.0 us, at code 0 before the search
-  cal_us         from rst_n's rise through mid-supply to done's
-  err_mv         mean |out - ref| over 2.9-3.0 us, after calibration (done must be high by 2.9 us)
-  idd_ua         mean supply current over 2.7-3.0 us
-  zt_kohm        (mean out over 2.9-3.0 us - mean out over 3.4-3.5 us) / 30 uA
-  vfwd_v         the largest vdd - in from done to the end (the pulse falls at 3.5 us)
-and the code found (code), read from the DAC's bit pins at 2.95 us.
-"""
+"""chain post: the whole circuit's figures from its transient (benches/chain.sp)."""
 import os
 import sys
 

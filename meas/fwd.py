@@ -1,10 +1,4 @@
-"""tia_fwd post: the largest forward bias of any body-driven p+/n-well junction.
-
-Reads fwd_dc0.raw and fwd_dc30.raw (operating points at 3 uA and 33 uA) and fwd_tran.raw (the
-3 -> 33 -> 3 uA pulse) from the run's folder. For each junction the forward bias is
-v(p+ side) - v(n-well); the largest over all three runs is printed as vfwd_v, with the junction
-and the run that gave it on a line of their own.
-"""
+"""tia_fwd post: the largest forward bias of any body-driven p+/n-well junction."""
 import os
 import sys
 

@@ -1,10 +1,4 @@
-"""tia_loop and replica_loop post: phase margin from Middlebrook's double injection.
-
-Reads loop_v.raw (voltage injection: vf1 on the feedback side, vr1 returned on the amplifier
-side) and loop_i.raw (current injection: if2 into the feedback side, ir2 into the amplifier
-side) from the run's folder, forms the return ratio with tian_loop_gain and prints pm_deg and
-the crossover frequency fc_mhz.
-"""
+"""tia_loop and replica_loop post: phase margin from Middlebrook's double injection."""
 import os
 import sys
 

@@ -1,10 +1,4 @@
-"""tia_noise post: input-referred noise current at 1 MHz and its main contributors.
-
-Reads noise.raw (the spectral plot of benches/tia_noise.sp): inoise_spectrum in A/rtHz gives
-in_pa at 1 MHz. Each device's output noise onoise_<device> is referred to the input by the
-same gain (inoise_spectrum / onoise_spectrum) and summed in power over the device's sources;
-the five largest are printed as contrib_<n>_pa with the device named on the line before.
-"""
+"""tia_noise post: input-referred noise current at 1 MHz and its main contributors."""
 import os
 import sys
 

@@ -1,9 +1,4 @@
-"""poplar-sense measurements: the figures that ngspice's .meas can't give.
-
-Reads ngspice raw files (binary or ASCII, one or more plots) and computes bandwidth, loop gain by
-double injection, phase margin, spot noise and worst cases. Every function raises MeasError on a
-missing, truncated or unusable input: a figure that can't be measured is never a zero.
-"""
+"""poplar-sense measurements: the figures that ngspice's .meas can't give."""
 import math
 import os
 
@@ -14,9 +9,7 @@ class MeasError(Exception):
     """A figure could not be measured from its input."""
 
 
-# ---------------------------------------------------------------------------------------------
 # ngspice raw files
-# ---------------------------------------------------------------------------------------------
 
 class Plot:
     """One plot of a raw file: name, flags and its vectors by lower-case name."""
@@ -149,9 +142,7 @@ def find_plot(plots, kind):
     return hits[-1]
 
 
-# ---------------------------------------------------------------------------------------------
 # Frequency-domain figures
-# ---------------------------------------------------------------------------------------------
 
 def _check_freq(f, h):
     f = np.asarray(f, dtype=float)
@@ -246,9 +237,7 @@ def spot_noise(f, density, f0):
     return 10 ** value_at(f, np.log10(d), f0)
 
 
-# ---------------------------------------------------------------------------------------------
 # Worst cases
-# ---------------------------------------------------------------------------------------------
 
 def worst(values, higher_is_worse=True):
     """(name, value) of the worst of a {name: value} mapping. Ties go to the name that sorts
@@ -265,9 +254,7 @@ def worst(values, higher_is_worse=True):
     return sorted(items, key=key)[0]
 
 
-# ---------------------------------------------------------------------------------------------
 # Printing figures for signoff
-# ---------------------------------------------------------------------------------------------
 
 def emit(name, value, fmt="{:.6g}"):
     if not math.isfinite(value):

@@ -1,9 +1,4 @@
-"""startup post: settling time from the supply at 90 % (benches/startup.sp).
-
-settle_us: from the supply's crossing of 90 % of its final value until out, ref, vbp and vbn
-stay within 1 mV of their final values. The final value is the mean of the last 2 us; the run
-fails if any of them still moves by more than 0.2 mV over those 2 us (not settled in the window).
-"""
+"""startup post: settling time from the supply at 90 % (benches/startup.sp)."""
 import os
 import sys
 

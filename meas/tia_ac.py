@@ -1,7 +1,4 @@
-"""tia_ac post: the -3 dB bandwidth of out/i_pd, referred to its 100 kHz value.
-
-Reads tia_ac.raw (written by benches/tia_ac.sp) from the run's folder; prints bw_mhz.
-"""
+"""tia_ac post: the -3 dB bandwidth of out/i_pd, referred to its 100 kHz value."""
 import os
 import sys
 

@@ -1,8 +1,4 @@
-"""Known-answer tests of the measurement code in meas/ (run by `make test`).
-
-Each case has an answer worked out here, independently of the code under test, and a tolerance
-tight enough to catch a factor of 2 or a swapped sign.
-"""
+"""Known-answer tests of the measurement code in meas/ (run by `make test`)."""
 import math
 import os
 import shutil
@@ -46,7 +42,7 @@ def write_raw(path, plotname, names, kinds, columns, cplx=False):
         fh.write(flat.astype("<f8").tobytes())
 
 
-# ---- bandwidth ---------------------------------------------------------------------------------
+# bandwidth
 
 def test_one_pole_bandwidth_within_2_percent(tmp_path):
     fp = 12.3e6
@@ -61,7 +57,7 @@ def test_one_pole_bandwidth_within_2_percent(tmp_path):
     assert abs(bw / expect - 1) < 0.02
 
 
-# ---- phase margin ---------------------------------------------------------------------------
+# phase margin
 
 def test_two_pole_phase_margin_within_1_degree():
     a0, p1, p2 = 300.0, 50e3, 20e6
@@ -84,7 +80,7 @@ def test_phase_margin_refuses_a_loop_that_never_crosses():
         phase_margin(f, 0.5 / (1 + 1j * f / 1e6))
 
 
-# ---- double injection against nodal analysis --------------------------------------------------
+# double injection against nodal analysis
 
 def test_double_injection_matches_nodal_return_ratio():
     """A transconductor (gm from node x into node o, output impedance Zo) fed back through Zf to x,
@@ -111,7 +107,7 @@ def test_double_injection_matches_nodal_return_ratio():
     assert t_true[0].real > 1  # negative feedback: a positive return ratio at low frequency
 
 
-# ---- noise: ngspice's .noise of a lone resistor ----------------------------------------------
+# noise: ngspice's .noise of a lone resistor
 
 NOISE_DECK = """lone resistor noise
 {models}
@@ -170,7 +166,7 @@ def test_kit_rppd_noise_is_4kt_over_r(tmp_path):
     assert abs(i_n / _expect(r_ohm) - 1) < 0.02
 
 
-# ---- worst-of -------------------------------------------------------------------------------------
+# worst-of
 
 def test_worst_gives_one_answer_in_both_orders():
     values = {"tia_ma_source": 0.21, "replica_mb_drain": 0.19, "bias_ma_source": 0.23,
@@ -183,7 +179,7 @@ def test_worst_gives_one_answer_in_both_orders():
     assert low_fwd == low_rev == ("replica_ma_source", -0.4)
 
 
-# ---- broken inputs fail clearly ---------------------------------------------------------------------
+# broken inputs fail clearly
 
 def test_truncated_raw_file_fails(tmp_path):
     f = _freqs()
@@ -201,7 +197,7 @@ def test_missing_raw_file_fails(tmp_path):
         read_raw(str(tmp_path / "nothing.raw"))
 
 
-# ---- noise contributors ------------------------------------------------------------------------
+# noise contributors
 
 def _noise_plot(tmp_path, dummy):
     from noise import contributions  # noqa: E402
@@ -230,7 +226,7 @@ def test_noise_contributor_zero_at_some_frequencies_fails(tmp_path):
         _noise_plot(tmp_path, lambda f: np.where(f > 1e6, 0.0, 1e-9))
 
 
-# ---- DAC linearity -----------------------------------------------------------------------------
+# dAC linearity
 
 def test_dac_linearity_known_steps(tmp_path):
     from dac_sweep import linearity, read_sweep
