@@ -226,7 +226,7 @@ def test_noise_contributor_zero_at_some_frequencies_fails(tmp_path):
         _noise_plot(tmp_path, lambda f: np.where(f > 1e6, 0.0, 1e-9))
 
 
-# dAC linearity
+# dac linearity
 
 def test_dac_linearity_known_steps(tmp_path):
     from dac_sweep import linearity, read_sweep
