@@ -35,7 +35,7 @@ test: setup
 # ---- calibration logic -------------------------------------------------------------------
 # sar_cosim wraps sar with one input and one output vector for ngspice's d_cosim.
 
-.PHONY: sar-lib cosim-smoke sar-sim
+.PHONY: sar-lib cosim-smoke sar-sim flow
 
 # The Verilator library that d_cosim loads, built with ngspice's own vlnggen script and its
 # default compiler flags. vlnggen names its output after the first *.v argument; with *.sv
@@ -56,6 +56,10 @@ cosim-smoke: $(SAR_LIB)
 # The self-checking logic bench and the reset test, in Icarus.
 sar-sim:
 	bash benches/sar_sim.sh
+
+# The logic through the stock ORFS flow, timed at the kit's slow and fast corners.
+flow:
+	bash flow/run.sh
 
 # ---- records outside CI ----------------------------------------------------------------------
 .PHONY: crossings powerup
