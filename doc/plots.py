@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -43,6 +44,8 @@ def noise(run):
         plot = find_plot(read_raw(os.path.join(run, "spec/tia_noise", corner, "noise.raw")), "Noise Spectral")
         axes.loglog(plot.scale.real, 1e12 * plot["inoise_spectrum"].real, STYLE[corner], label=corner)
     axes.set(xlabel="frequency (Hz)", ylabel="input noise (pA/rtHz)")
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.ScalarFormatter())
     axes.grid(True, which="both", lw=0.3)
     axes.legend()
     save(figure, "noise.png")

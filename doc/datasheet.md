@@ -1,0 +1,152 @@
+# poplar-sense: datasheet
+
+poplar-sense is a self-calibrating photodiode transimpedance front end on IHP SG13G2 for the
+optical-sensing port of a low-power microcontroller. It gives at least 80 dBOhm over more than
+16 MHz from one supply of 1.0 to 1.32 V, and at every power-up it nulls the photodiode's dark
+current and its own offset against a replica, so that the output rests on the reference level.
+
+The input stage is a body-driven composite cascode, the technique of "Performance Evaluation of
+Gate-Driven and Body-Driven MOS-Based Transimpedance Amplifiers" (section 4.4). The photodiode
+drives the n-wells of the input pMOS pair MA and MB, whose gates carry only bias. A rise of the
+wells raises the pair's threshold, its current falls and `out` falls, and an rppd feedback resistor
+Rf of 60 squares closes the shunt loop. A 1:4 replica of the stage, with its input open, gives the
+reference level `ref`. A 6-bit current DAC with a fixed opposing pedestal sinks or sources up to a
+few microamperes at the input, a StrongARM comparator compares `out` with `ref`, and a
+successive-approximation search sets the DAC's code from reset. A cascoded mirror of one 10 uA
+reference current biases every block. The wells sit Vf (about 0.2 V) below vdd, held by a
+diode-connected replica of the pair in the bias cell.
+
+## Signal interface
+
+| signal | direction | supply domain | description |
+|---|---|---|---|
+| vdd | supply | | 1.0 to 1.32 V |
+| vss | ground | | substrate |
+| in | analog input | vdd | photodiode anode; photocurrent and dark current flow into `in`, which rests at vdd - Vf |
+| out | analog output | vdd | rests on `ref` after calibration and falls by the transimpedance times the photocurrent |
+| ref | analog output | vdd | the replica's output, the zero-signal level |
+| ibias | bias input | vdd | 10 uA flowing into the pin |
+| clk | digital input | vdd | 10 MHz |
+| rst_n | digital input | vdd | low holds the search at code 0 and bypasses the bias filters; its rise starts calibration |
+| done | digital output | vdd | high once the code is found and held |
+
+The code (code[5:0]), the comparator's decision (cmp) and the comparator's clock enable (en) are
+internal. The comparator strobes only while the search runs, so no kickback reaches `out` in
+operation.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.0 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| photodiode capacitance | 0.5 | 2 | 3 | pF |
+| photocurrent, full scale | | | 30 | uA |
+| net current the DAC sinks from in, code 0 to 63 (worst corners) | -2.50 | | 8.84 | uA |
+| load on out and on ref | | 0.5 | | pF |
+| ibias | | 10 | | uA |
+| clk | | 10 | | MHz |
+
+## Power-up and calibration
+
+rst_n must be held low while the supply comes up, and may rise 10 us after vdd reaches 90 % of its
+value. While rst_n is low, kit-MOS switches short the 1 MOhm resistors of the vbp and vbn filters,
+so the bias lines settle within 1.1 to 5.9 us over the corners (startup). Calibration before the
+earliest rst_n rise is not promised.
+
+At the rise of rst_n the search runs on the clock behind a two-flop synchroniser, one bit at a
+time from the MSB, two clocks a bit: the code changes at a rising edge, the comparator strobes at
+the next one, and the logic takes `cmp` at the falling edge after. done rises 1.42 us after rst_n.
+A dark current beyond the DAC's range ends at code 0 or 63 with done high. The record of `make
+powerup` (doc/powerup.md) ramps the supply in 1 us and in 100 us with rst_n at its earliest rise:
+at every corner the search ends at the code of the whole-circuit run and the residual error is
+under 2 mV.
+
+## Electrical characteristics
+
+Every figure is from a simulation. "Extracted" is the CI run named below, with the core (TIA and
+replica) as the project's netlist of its drawn layout and the DAC, comparator and bias cell as
+schematics; "schematic" is the same bench with the core as its schematic (`make schematic`,
+doc/schematic.md). The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.0 V, -40 C, passives wcs)
+and fast (ff, 1.32 V, 85 C, passives bcs). Least and greatest are over those corners (and over
+the mismatch samples or photodiode capacitances where a row has them); the margin is that of the
+worst extracted value against the limit.
+
+| parameter | limit | least | typ | greatest | schematic, worst | margin |
+|---|---|---|---|---|---|---|
+| transimpedance at 100 kHz (dBOhm) | >= 80 | 81.26 | 82.32 | 83.45 | 81.15 | 1.26 dB |
+| bandwidth, -3 dB (MHz) | >= 10 | 16.77 | 17.44 | 19.81 | 18.26 | 68 % |
+| bandwidth, stretch (MHz) | >= 20 | 16.77 | 17.44 | 19.81 | 18.26 | missed |
+| TIA loop phase margin, Cpd 0.5 to 3 pF (deg) | >= 45 | 65.7 | 75.4 (2 pF) | 82.2 | 67.7 | 20.7 deg |
+| replica loop phase margin (deg) | >= 45 | 55.8 | 62.9 | 67.3 | 56.7 | 10.8 deg |
+| input noise current at 1 MHz (pA/rtHz) | <= 5 (3 stretch) | 1.85 | 2.01 | 2.21 | 2.20 | 56 % |
+| forward bias of any body-driven junction, full scale (V) | <= 0.35 | 0.200 | 0.205 | 0.218 | 0.219 | 0.13 V |
+| DAC net sink at code 0 (uA) | <= -2 | -2.75 | -2.56 | -2.50 | | 0.50 uA |
+| DAC net sink at code 63 (uA) | >= 6 | 8.84 | 9.81 | 10.44 | | 2.84 uA |
+| whole circuit, 30 uA step / 30 uA (kOhm) | >= 10 | 12.06 | 13.44 | 15.10 | 11.89 | 21 % |
+| calibration error with 3 uA dark current (mV) | <= 20 | 0.44 | 1.57 | 1.57 | 2.55 | 18.4 mV |
+| calibration error, 20 mismatch samples, slow, -40 and 85 C (mV) | <= 20 | 0.08 | | 5.93 | | 14.1 mV |
+| calibration time (us) | <= 2 | 1.42 | 1.42 | 1.42 | 1.42 | 0.58 us |
+| supply current after calibration, 1.2 V, typ (uA) | <= 500 | | 413 + 15 | | 413 + 15 | 72 uA |
+| start-up settling (us) | <= 10 | 1.07 | 1.36 | 5.79 | 5.94 | 4.2 us |
+| offset before calibration (mV, reported only) | | 68.8 | 75.3 | 84.9 | 84.9 | |
+| shift of ref under a 30 uA pulse (mV, project row) | <= 3 | 0.91 | 1.08 | 1.37 | 1.91 | 1.63 mV |
+
+The supply current is the analog blocks' 413 uA at typ from the whole-circuit run (the clock and
+reset buffers on a supply of their own) plus the logic's 15 uA from the flow's power report at the
+typical corner (18.2 uW at 1.2 V with OpenSTA's default activity of 0.1 transitions a clock on each
+input). The logic's clock runs on after done, and its 20 flip-flops' clock pins and the clock tree
+draw most of that. The mismatch rows of the project hold the forward bias (0.243 V worst) and the
+whole circuit's transimpedance (12.0 kOhm worst) in every sample at slow and at fast.
+
+Run: `.ci/run` on a clean clone of commit 0ef9c4c, 2026-12-24 (the README's results). The
+crossings (slow and hot, fast and cold, fast at 1.0 V, passives against transistors) are recorded
+in doc/crossings.md: every row holds there too, the bandwidth at least 16.4 MHz and the
+transimpedance at least 81.1 dBOhm.
+
+### Transimpedance against frequency
+
+![transimpedance](transimpedance.png)
+
+|out / i_pd| at typ, slow and fast, extracted core, from tia_ac in the CI run.
+
+### Input noise
+
+![input noise](noise.png)
+
+Input-referred noise current density from .noise (tia_noise, extracted core, CI run). ngspice's
+devices are silent in transient, so this is the noise of the circuit at rest with the comparator
+idle.
+
+### Calibration and a full-scale step
+
+![calibration](calibration.png)
+
+The whole circuit at typ (chain, extracted core, CI run): from its operating point with rst_n low,
+rst_n rises at 1 us, the search settles `out` onto `ref`, and a 30 uA photocurrent pulse follows
+from 3 to 3.5 us.
+
+### DAC transfer
+
+![dac](dac.png)
+
+Net current sunk from `in` at every code (dac_sweep, schematic, doc/linearity.md). The LSB is 180
+to 209 nA over the corners, the largest DNL 0.043 LSB and INL 0.023 LSB.
+
+### Drawn core
+
+![core](core_layout.png)
+
+TIA and replica, 256.8 x 67.5 um: the pMOS units in rows of twelve wells (main units, the
+replica's two among them, dummies at the ends), the nMOS loads below, Rf and Rf_r beside each other
+on the right with the replica's capacitors above them. The kit's DRC finds no error and LVS
+matches the schematic (signoff/core.toml).
+
+## The calibration logic
+
+rtl/sar.sv goes through the kit's stock OpenROAD flow (`make flow`, flow/): 95 cells on a
+140 x 140 um die, with no violation left after detailed routing. With a 100 ns clock and a 5 %
+derate the worst slack is 0.118 ns (hold, at the fast corner); the worst setup slack is 19.6 ns.
+The kit's slow Liberty is at 1.08 V and 125 C, and there is none at 1.0 V: at the slow corner the
+longest register-to-register path is about 1.1 ns against a 50 ns half period, so the missing
+0.08 V of supply cannot matter at 10 MHz.
