@@ -62,7 +62,7 @@ flow:
 	bash flow/run.sh
 
 # ---- records outside CI ----------------------------------------------------------------------
-.PHONY: crossings powerup linearity schematic plots
+.PHONY: crossings powerup linearity calibration schematic plots
 
 # Each block's shortest bench at the crossings: slow and hot, fast and cold, fast at 1.0 V, and
 # passives against transistors.
@@ -76,6 +76,10 @@ powerup: setup
 # The DAC at every code, at the three corners.
 linearity: setup
 	$(PYTHON) design/record.py linearity --out doc/linearity.md
+
+# The search against the model over a fine sweep of dark current.
+calibration: setup
+	$(PYTHON) design/record.py calibration --out doc/calibration.md
 
 # The TIA's benches and the chain with the core as its schematic, beside the extracted figures.
 schematic: setup
