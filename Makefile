@@ -10,13 +10,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LAYOUT := $(BUILD)/layout/core.gds
 EXTRACTED := $(BUILD)/layout/core_extracted.spice
+MODEL_OSDI := $(BUILD)/model/poplar.osdi
 
 .PHONY: setup chain test
 
 # ---- the README's two commands ------------------------------------------------------------
 # Set-up: the Python packages of meas/ and tests/, the logic's library for d_cosim, and the
-# drawn core with its extracted netlist.
-setup: $(SAR_LIB) $(EXTRACTED)
+# drawn core with its extracted netlist, and the behavioural model.
+setup: $(SAR_LIB) $(EXTRACTED) $(MODEL_OSDI)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # The whole circuit at the typical corner: calibration from reset, then the 30 uA step.
@@ -56,6 +57,16 @@ cosim-smoke: $(SAR_LIB)
 # The self-checking logic bench and the reset test, in Icarus.
 sar-sim:
 	bash benches/sar_sim.sh
+
+# ---- behavioural model -----------------------------------------------------------------------
+.PHONY: model
+
+# The Verilog-A model of the analog top, for ngspice's OSDI; the model bench fits it.
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/poplar.va
+	mkdir -p $(dir $@)
+	openvaf model/poplar.va -o $@
 
 # ---- records outside CI ----------------------------------------------------------------------
 .PHONY: crossings powerup
