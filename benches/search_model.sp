@@ -2,7 +2,14 @@ poplar-sense search_model: the search in d_cosim against the behavioural model, 
 * calibrations of 2.5 us each, rst_n low for the first 0.5 us of each while the dark current
 * steps; by default nine, from below the dac's range to above it
 
-.param zt = 13.4k ipedestal = 2.56u ilsb = 197n vos = 0 cmp_offset = 0
+* the model that `make model` builds; signoff fills in $ROOT here
+.control
+pre_osdi $ROOT/build/model/poplar.osdi
+.endc
+
+* the model bench's fit at typ
+.param zt = 13.03k f0 = 18.12meg q = 0.685 vf = 0.1889 rin = 1814 vrep = 0.1874
+.param ipedestal = 2.565u ilsb = 196.4n vos = -0.94m cmp_offset = 0
 .param start = -4u step = 2u cases = 9
 
 vdd   vdd 0 {vdd}
@@ -27,7 +34,8 @@ cwclk clk   0 10f
 cwrst rst_n 0 5f
 
 nfront vdd 0 in out ref clk en b0 b1 b2 b3 b4 b5 cmp front
-.model front poplar_model zt={zt} ipedestal={ipedestal} ilsb={ilsb} vos={vos} cmp_offset={cmp_offset}
+.model front poplar_model zt={zt} f0={f0} q={q} vf={vf} rin={rin} vrep={vrep}
++ ipedestal={ipedestal} ilsb={ilsb} vos={vos} cmp_offset={cmp_offset}
 cl    out 0 0.5p
 clr   ref 0 0.5p
 
