@@ -1,5 +1,4 @@
-# poplar-sense: build and check targets. Each target stands alone and builds what it needs.
-# Build output goes to build/ only.
+# build output goes to build/ only
 
 BUILD := build
 SAR_SRC := rtl/sar_cosim.sv rtl/sar.sv
@@ -14,7 +13,7 @@ MODEL_OSDI := $(BUILD)/model/poplar.osdi
 
 .PHONY: setup chain test
 
-# ---- the README's two commands ------------------------------------------------------------
+# the README's two commands
 # Set-up: the Python packages of meas/ and tests/, the logic's library for d_cosim, and the
 # drawn core with its extracted netlist, and the behavioural model.
 setup: $(SAR_LIB) $(EXTRACTED) $(MODEL_OSDI)
@@ -33,7 +32,7 @@ test: setup
 	@echo "---- signoff/pending: open items ----"
 	@cat signoff/pending
 
-# ---- calibration logic -------------------------------------------------------------------
+# calibration logic
 # sar_cosim wraps sar with one input and one output vector for ngspice's d_cosim.
 
 .PHONY: sar-lib cosim-smoke sar-sim flow
@@ -62,7 +61,7 @@ sar-sim:
 flow:
 	bash flow/run.sh
 
-# ---- behavioural model -----------------------------------------------------------------------
+# behavioural model
 .PHONY: model
 
 # The Verilog-A model of the analog top, for ngspice's OSDI; the model bench fits it.
@@ -72,7 +71,7 @@ $(MODEL_OSDI): model/poplar.va
 	mkdir -p $(dir $@)
 	openvaf model/poplar.va -o $@
 
-# ---- records outside CI ----------------------------------------------------------------------
+# records outside CI
 .PHONY: crossings powerup linearity calibration schematic plots
 
 # Each block's shortest bench at the crossings: slow and hot, fast and cold, fast at 1.0 V, and
@@ -100,7 +99,7 @@ schematic: setup
 plots:
 	$(PYTHON) doc/plots.py
 
-# ---- the drawn core ---------------------------------------------------------------------------
+# the drawn core
 .PHONY: layout picture
 
 layout: $(EXTRACTED)

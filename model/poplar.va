@@ -1,6 +1,6 @@
-// poplar-sense: behavioural model of the analog top (cells/poplar.spice), ports as its subckt
-// poplar less ibias and rst_n. Continuous-time only, as OpenVAF requires: the bits and the
-// comparator are smooth functions, and clk and en are accepted but not used.
+// poplar-sense: behavioural model of the analog top
+// OpenVAF takes continuous time only, so the bits and the comparator are smooth functions and
+// clk and en are not used.
 
 `include "constants.vams"
 `include "disciplines.vams"
