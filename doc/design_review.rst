@@ -170,8 +170,11 @@ Review of the plan for the drawn core
    * - P3
      - A model fault aimed at the model-against-transistor error can't be caught.
      - medium
-     - A project row on the fitted model's own bandwidth (with the model).
-     - not built yet (pending model).
+     - A project row on the fitted model's own bandwidth, model_own_bandwidth (at least
+       10 MHz, every corner), and the planted circuit fault aimed at it.
+     - fault vbp_filter_cap (the vbp filter capacitor typed 14.1 um for 141 um): the model
+       refits to about 8 to 9.5 MHz and model_own_bandwidth fails while model_bandwidth still
+       holds.
    * - P4
      - Magic's netlist keeps every finger as its own instance, which doubles each run.
      - medium

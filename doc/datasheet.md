@@ -142,6 +142,47 @@ replica's two among them, dummies at the ends), the nMOS loads below, Rf and Rf_
 on the right with the replica's capacitors above them. The kit's DRC finds no error and LVS
 matches the schematic (signoff/core.toml).
 
+## Behavioural model
+
+model/poplar.va (module poplar_model, compiled by OpenVAF for ngspice's OSDI) stands in for the
+analog top with the same pins, less ibias and rst_n. The input rests at vdd - vf behind rin, and
+the net current into it (photocurrent, plus the pedestal, less the DAC's sink) drives
+
+    out = vdd - vrep + vos - zt * i_net / (1 + s / (w0 q) + s^2 / w0^2),    ref = vdd - vrep
+
+with white input noise inoise. The DAC's sink is ilsb times the code, each bit read through a
+smooth step of v(bk)/vdd, and cmp is a tanh of v(out) - v(ref) over 0.2 mV. The two poles are a
+complex pair: two real poles fitted the transistors' response only as a double pole, 20 to 25 %
+low in bandwidth.
+
+The model bench (`model`, model/fit.py) simulates the blocks at signoff's corner through the very
+netlists of the run (the extracted core included), fits zt, f0 and q by least squares on the
+complex response from 100 kHz to twice the transistors' bandwidth, the DAC by a line through eight
+codes and the levels from the operating points, and simulates the fitted model in the same
+fixture. Fitted at each corner (`signoff sim signoff/poplar.toml model`, extracted core):
+
+| parameter | typ | slow | fast |
+|---|---|---|---|
+| zt at 100 kHz (kOhm) | 13.03 | 14.86 | 11.52 |
+| f0 (MHz) | 18.12 | 18.23 | 19.29 |
+| q | 0.685 | 0.775 | 0.629 |
+| inoise at 1 MHz (pA/rtHz) | 2.01 | 1.85 | 2.21 |
+| vos (mV) | -0.94 | -0.25 | -3.12 |
+| vrep (mV) | 187.4 | 195.0 | 184.0 |
+| ipedestal (uA) | 2.565 | 2.497 | 2.748 |
+| ilsb (nA) | 196.4 | 180.0 | 209.3 |
+| model bandwidth (MHz) | 17.46 | 19.76 | 16.85 |
+| transistors' bandwidth (MHz) | 17.44 | 19.81 | 16.77 |
+| bandwidth error (%, at most 10) | 0.13 | 0.27 | 0.46 |
+
+The model carries no supply current, no clipping of `out` and one transimpedance for every
+photodiode capacitance, since its poles are fitted with 2 pF.
+
+The search runs against the model (at its typical fit) in the project row search_model_failures:
+nine calibrations from 4 uA below the DAC's range to 12 uA, each ending with done high and its
+code within one LSB of the code at which the DAC meets the dark current. `make calibration`
+records the same over a sweep of 40 nA steps from -3 uA to 12.6 uA (doc/calibration.md).
+
 ## The calibration logic
 
 rtl/sar.sv goes through the kit's stock OpenROAD flow (`make flow`, flow/): 95 cells on a
