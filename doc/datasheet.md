@@ -99,7 +99,7 @@ input). The logic's clock runs on after done, and its 20 flip-flops' clock pins 
 draw most of that. The mismatch rows of the project hold the forward bias (0.243 V worst) and the
 whole circuit's transimpedance (12.0 kOhm worst) in every sample at slow and at fast.
 
-Run: `.ci/run` on a clean clone of commit 0ef9c4c, 2026-12-24 (the README's results). The
+Run: `.ci/run` on a clean clone of commit 081fab4, 2026-12-24 (the README's results). The
 crossings (slow and hot, fast and cold, fast at 1.0 V, passives against transistors) are recorded
 in doc/crossings.md: every row holds there too, the bandwidth at least 16.4 MHz and the
 transimpedance at least 81.1 dBOhm.
@@ -159,7 +159,7 @@ The model bench (`model`, model/fit.py) simulates the blocks at signoff's corner
 netlists of the run (the extracted core included), fits zt, f0 and q by least squares on the
 complex response from 100 kHz to twice the transistors' bandwidth, the DAC by a line through eight
 codes and the levels from the operating points, and simulates the fitted model in the same
-fixture. Fitted at each corner (`signoff sim signoff/poplar.toml model`, extracted core):
+fixture. Fitted at each corner in the same CI run (the model bench's log, extracted core):
 
 | parameter | typ | slow | fast |
 |---|---|---|---|
@@ -181,7 +181,11 @@ photodiode capacitance, since its poles are fitted with 2 pF.
 The search runs against the model (at its typical fit) in the project row search_model_failures:
 nine calibrations from 4 uA below the DAC's range to 12 uA, each ending with done high and its
 code within one LSB of the code at which the DAC meets the dark current. `make calibration`
-records the same over a sweep of 40 nA steps from -3 uA to 12.6 uA (doc/calibration.md).
+records the same over a sweep of 40 nA steps from -3 uA to 12.6 uA (doc/calibration.md): 383
+of the 384 calibrations pass. The miss is at -2.44 uA, where the DAC meets the dark current exactly
+at code 1 and the search ends at code 0, a hair more than one LSB from the ideal code. The search
+keeps a bit only while `out` is still below `ref`, so at an exact boundary the comparator's
+resolution decides between the two codes; the error is then one LSB, about 2.6 mV at `out`.
 
 ## The calibration logic
 

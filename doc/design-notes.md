@@ -161,3 +161,11 @@ typical corner, 1.2 V (about 15 uA) with OpenSTA's default activity, against the
 budget of 10 uA. The clock runs on after done, and the 20 flip-flops' clock pins and the clock
 tree draw most of it. Not mended: the supply current with the logic, about 428 uA at typ, stays
 under the 500 uA row. Gating the logic's clock with done would remove most of it.
+
+**One miss in the calibration record.** `make calibration` (the search against the model over
+384 dark currents in 40 nA steps) failed one case: at -2.44 uA the DAC meets the dark current
+exactly at code 1 (ideal code 1.00) and the search ended at code 0. The search keeps a bit only
+while `out` is below `ref`, so at an exact boundary the comparator's resolution (0.2 mV in the
+model) picks either code, and the post's one-LSB bound is met only up to rounding. The residual
+is one LSB, about 2.6 mV at `out`, well inside the 20 mV of the calibration error row. The case
+stays in the record as a miss; the post's bound is unchanged.
