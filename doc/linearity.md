@@ -1,6 +1,6 @@
 # DAC linearity
 
-Written by `design/record.py linearity` at commit d9e8b19-dirty on 2026-12-24, from `signoff sim design/design.toml` runs, one a line below. Rows are the configuration's own, judged at each run's corner.
+Written by `design/record.py linearity` at commit 2f962d2 on 2026-12-24, from `signoff sim design/design.toml` runs, one a line below. Rows are the configuration's own, judged at each run's corner.
 
 The DAC and its pedestal with the bias cell, `in` held at the well level, at each of the 64 codes (schematic). DNL and INL are in LSB, against the line through the end points.
 
