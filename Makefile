@@ -14,17 +14,16 @@ MODEL_OSDI := $(BUILD)/model/poplar.osdi
 .PHONY: setup chain test
 
 # the README's two commands
-# Set-up: the Python packages of meas/ and tests/, the logic's library for d_cosim, and the
-# drawn core with its extracted netlist, and the behavioural model.
+# set-up: Python packages, the logic's library for d_cosim, the drawn core with its extracted
+# netlist, and the behavioural model
 setup: $(SAR_LIB) $(EXTRACTED) $(MODEL_OSDI)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# The whole circuit at the typical corner: calibration from reset, then the 30 uA step.
+# the whole circuit at typ
 chain: setup
 	signoff sim signoff/poplar.toml chain --corner typ --samples 0
 
-# The tests: measurement code on known answers, then the sign-off of every configuration,
-# then the list of what is still open.
+# tests, sign-off of every configuration, open items
 test: setup
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py $(LAYOUT)

@@ -93,13 +93,13 @@ The drawn core is 256.8 x 67.5 um (17,347 um2); the kit's DRC finds no error in 
 matches cells/core.spice (signoff/core.toml). The two kit rules that the project measures itself
 (`layout/rules.py`: LU.b and the wide-line spacing of Metal1 to Metal5 and TopMetal2) hold on it.
 
-Run: `.ci/run` on a clean clone of commit 081fab4 with the shared documents beside it and an
-empty HOME, 2026-12-24, 11 min 2 s: 72 tests passed; `signoff run signoff/core.toml` ended
+Run: `.ci/run` on a clean clone of commit 0c02a56 with the shared documents beside it and an
+empty HOME, 2026-12-24, 8 min 42 s: 72 tests passed; `signoff run signoff/core.toml` ended
 SIGNOFF PASS (DRC, LVS, the extracted netlist, core_bandwidth, the layout fault caught) and
 `signoff run signoff/poplar.toml` SIGNOFF PASS (every binding row met; the circuit fault, the
 model's fault and the logic's fault caught). The supply current counts the analog blocks and the
 logic's output buffers; the logic itself adds about 15 uA at typ by the flow's power report
-(doc/datasheet.md).
+(doc/datasheet.md). The commits after 0c02a56 change only comments and documents.
 
 Records outside CI, on the same design, each written by `design/record.py` with its commit:
 `doc/crossings.md` (`make crossings`: each block's shortest bench at the crossings),

@@ -99,7 +99,7 @@ input). The logic's clock runs on after done, and its 20 flip-flops' clock pins 
 draw most of that. The mismatch rows of the project hold the forward bias (0.243 V worst) and the
 whole circuit's transimpedance (12.0 kOhm worst) in every sample at slow and at fast.
 
-Run: `.ci/run` on a clean clone of commit 081fab4, 2026-12-24 (the README's results). The
+Run: `.ci/run` on a clean clone of commit 0c02a56, 2026-12-24 (the README's results). The
 crossings (slow and hot, fast and cold, fast at 1.0 V, passives against transistors) are recorded
 in doc/crossings.md: every row holds there too, the bandwidth at least 16.4 MHz and the
 transimpedance at least 81.1 dBOhm.
