@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs benches at the crossings or through power-up and writes their record (make crossings, make powerup)."""
+"""Runs a plan of benches outside CI and writes its record (make crossings, powerup, linearity, calibration, schematic)."""
 import argparse
 import concurrent.futures
 import datetime

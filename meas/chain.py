@@ -5,24 +5,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from poplar_meas import MeasError, emit, find_plot, read_raw, run_dir  # noqa: E402
+from poplar_meas import MeasError, emit, find_plot, read_raw, rise_time, run_dir, window_mean  # noqa: E402
 
 STEP_A = 30e-6
-
-
-def window_mean(t, y, t0, t1):
-    m = (t >= t0) & (t <= t1)
-    if m.sum() < 2:
-        raise MeasError(f"fewer than two points between {t0 * 1e6:.2f} and {t1 * 1e6:.2f} us")
-    return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
-
-
-def rise_time(t, y, level, after=0.0):
-    idx = np.nonzero((t[1:] > after) & (y[:-1] < level) & (y[1:] >= level))[0]
-    if not idx.size:
-        return None
-    i = idx[0]
-    return float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
 
 
 def main():

@@ -237,6 +237,25 @@ def spot_noise(f, density, f0):
     return 10 ** value_at(f, np.log10(d), f0)
 
 
+# Transient figures
+
+def window_mean(t, y, t0, t1):
+    """Time average of y between t0 and t1."""
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 2:
+        raise MeasError(f"fewer than two points between {t0 * 1e6:.2f} and {t1 * 1e6:.2f} us")
+    return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def rise_time(t, y, level, after=0.0):
+    """First rising crossing of level after a time, interpolated; None if there is none."""
+    idx = np.nonzero((t[1:] > after) & (y[:-1] < level) & (y[1:] >= level))[0]
+    if not idx.size:
+        return None
+    i = idx[0]
+    return float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
+
+
 # Worst cases
 
 def worst(values, higher_is_worse=True):

@@ -5,8 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from poplar_meas import MeasError, emit, find_plot, read_raw, run_dir  # noqa: E402
-from chain import rise_time, window_mean  # noqa: E402
+from poplar_meas import MeasError, emit, find_plot, read_raw, rise_time, run_dir, window_mean  # noqa: E402
 
 
 def main():
