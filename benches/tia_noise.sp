@@ -1,5 +1,6 @@
-poplar-sense tia_noise: input-referred noise current at 1 MHz
-* ngspice's default sparse solver, since KLU breaks .noise
+poplar-sense tia_noise: input-referred noise current of out - ref, 1 kHz to 30 MHz
+* out is read against ref, so the replica's noise counts too. ngspice's default sparse solver,
+* since KLU breaks .noise
 .include cells/poplar.spice
 .include benches/fixture.inc
 ipd   vdd in dc 3u ac 1
@@ -10,7 +11,7 @@ clr   ref 0 0.5p
 .include benches/search.ctl
 
 .control
-noise v(out) ipd dec 10 100k 10meg 1
+noise v(out,ref) ipd dec 20 1k 30meg 1
 * the spectral plot is the one before the integrated plot that .noise leaves current
 setplot previous
 write noise.raw all

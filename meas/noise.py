@@ -1,13 +1,17 @@
-"""tia_noise post: input-referred noise current at 1 MHz and its main contributors."""
+"""tia_noise post: input-referred noise current of out - ref, its band and its main contributors."""
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from poplar_meas import MeasError, emit, find_plot, read_raw, run_dir, spot_noise  # noqa: E402
+from poplar_meas import (MeasError, band_max, emit, find_plot, integrated_noise, read_raw,  # noqa: E402
+                         run_dir, spot_noise)
 
 F0 = 1e6
+BAND = (100e3, 10e6)
+RMS_BAND = (10e3, 10e6)
+SPOTS = {"in_10k_pa": 10e3, "in_100k_pa": 100e3, "in_10m_pa": 10e6}
 
 
 def contributions(plot, f0):
@@ -36,15 +40,21 @@ def contributions(plot, f0):
 
 def main():
     plot = find_plot(read_raw(os.path.join(run_dir(), "noise.raw")), "Noise Spectral")
+    f = plot.scale.real
     i_in, devices = contributions(plot, F0)
     total_rss = float(np.sqrt(sum(v * v for v in devices.values())))
     emit("in_pa", i_in * 1e12)
     emit("contrib_rss_pa", total_rss * 1e12)
-    ranked = sorted(devices.items(), key=lambda kv: (-kv[1], kv[0]))[:5]
-    for k, (dev, v) in enumerate(ranked, 1):
-        print(f"contributor {k}: {dev}")
-        emit(f"contrib_{k}_pa", v * 1e12)
-
+    density = plot["inoise_spectrum"].real
+    for name, f0 in SPOTS.items():
+        emit(name, spot_noise(f, density, f0) * 1e12)
+    emit("in_band_pa", band_max(f, density, *BAND) * 1e12)
+    emit("in_rms_na", integrated_noise(f, density, *RMS_BAND) * 1e9)
+    for label, f0, count in (("", F0, 5), ("100k_", BAND[0], 3)):
+        ranked = sorted(contributions(plot, f0)[1].items(), key=lambda kv: (-kv[1], kv[0]))[:count]
+        for k, (dev, v) in enumerate(ranked, 1):
+            print(f"contributor {label}{k}: {dev}")
+            emit(f"contrib_{label}{k}_pa", v * 1e12)
 
 if __name__ == "__main__":
     try:

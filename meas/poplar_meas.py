@@ -237,6 +237,28 @@ def spot_noise(f, density, f0):
     return 10 ** value_at(f, np.log10(d), f0)
 
 
+def band_max(f, density, f0, f1):
+    """The largest noise density between f0 and f1, the band's ends interpolated."""
+    f, d = _check_freq(f, np.abs(np.asarray(density, dtype=float)))
+    if not f[0] <= f0 < f1 <= f[-1]:
+        raise MeasError(f"the band {f0:g} to {f1:g} Hz is not inside the sweep {f[0]:g} to {f[-1]:g} Hz")
+    inside = d[(f > f0) & (f < f1)]
+    ends = [spot_noise(f, d, f0), spot_noise(f, d, f1)]
+    return float(max(np.max(inside, initial=0.0), *ends))
+
+
+def integrated_noise(f, density, f0, f1):
+    """The rms of a noise density (per rtHz) over f0 to f1, by the trapezoidal rule in log
+    frequency on the density squared."""
+    f, d = _check_freq(f, np.abs(np.asarray(density, dtype=float)))
+    if not f[0] <= f0 < f1 <= f[-1]:
+        raise MeasError(f"the band {f0:g} to {f1:g} Hz is not inside the sweep {f[0]:g} to {f[-1]:g} Hz")
+    inside = (f > f0) & (f < f1)
+    fb = np.concatenate(([f0], f[inside], [f1]))
+    db = np.concatenate(([spot_noise(f, d, f0)], d[inside], [spot_noise(f, d, f1)]))
+    return float(math.sqrt(np.trapezoid(db ** 2 * fb, np.log(fb))))
+
+
 # Transient figures
 
 def window_mean(t, y, t0, t1):
@@ -254,6 +276,42 @@ def rise_time(t, y, level, after=0.0):
         return None
     i = idx[0]
     return float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
+
+
+def step_overshoot(t, y, t_step, settle):
+    """Overshoot of a step that starts at t_step, as a fraction of the step: the level before
+    is the mean over the 25 ns before t_step, the final level the mean over the last `settle`
+    seconds of the run. Zero where the response never passes its final level."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    before = window_mean(t, y, t_step - 25e-9, t_step - 1e-9)
+    final = window_mean(t, y, t[-1] - settle, t[-1])
+    step = final - before
+    tail = y[t >= t[-1] - settle]
+    if step == 0 or np.ptp(tail) > 0.02 * abs(step):
+        raise MeasError("the step has not settled to 2 % within the run")
+    after = (y[t > t_step] - before) / step
+    return max(0.0, float(np.max(after)) - 1.0), step
+
+
+def damping_from_overshoot(overshoot):
+    """Damping ratio of the second-order response with this step overshoot (a fraction); 1 for
+    none."""
+    if not 0 <= overshoot < 1:
+        raise MeasError(f"an overshoot of {overshoot:g} has no second-order damping")
+    if overshoot == 0:
+        return 1.0
+    x = math.log(overshoot)
+    return -x / math.sqrt(math.pi ** 2 + x * x)
+
+
+def margin_from_damping(zeta):
+    """Phase margin in degrees of the two-pole loop (an integrator and one pole) whose closed
+    loop has damping ratio zeta."""
+    if zeta <= 0:
+        raise MeasError("the damping ratio must be positive")
+    z2 = zeta * zeta
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * z2 * z2) - 2 * z2)))
 
 
 # Worst cases
