@@ -1,7 +1,7 @@
 * poplar-sense bias: cascoded mirror of ibias, replica bias for vbp, filtered bias lines
 * Hand-written. Every current is a ratio of the 10 uA that flows into ibias.
 
-.subckt bias vdd vss ibias rst_n vbp vbn vbnc vbp_r vbnc_r vbp_ped vbn_dac
+.subckt bias vdd vss ibias rst_n rep ref vbp vbn vbnc vbnc_r vbp_ped vbn_dac
 
 * nMOS reference
 * 2 fingers of 8u/2u at 10 uA, gate on the input node (wide-swing)
@@ -23,48 +23,70 @@ xmp1  vbnc  vpm   vdd   vdd  sg13_lv_pmos w=16u l=2u ng=8
 xmp2  vbnc_r vpm  vdd   vdd  sg13_lv_pmos w=16u l=2u ng=8
 
 * well level
-* 10 uA through 77 squares of rppd, Vf about 0.2 V
-xrvf  vdd   wl    vss   rppd w=1u l=77u
+* 10 uA through 96 squares of rppd, Vf about 0.25 V
+xrvf  vdd   wl    vss   rppd w=1u l=96u
 xmn2  nw2   ibias vss  vss  sg13_lv_nmos w=16u l=2u ng=2
 xmc2  wl    vbnc  nw2   vss  sg13_lv_nmos w=16u l=0.5u ng=2
 
 * replica bias for vbp
 * 4 fingers each of MA and MB at the core's density, 13 uA
-* vbp_r feeds the replica directly and the TIA through the filter below
-xmab  xab   vbp_r vdd  wl   sg13_lv_pmos w=40u l=0.13u ng=4
-xmbb  vbp_r vbp_r xab wl  sg13_lv_pmos w=40u l=0.3u ng=4
+xmab  xab   vbp   vdd  wl   sg13_lv_pmos w=40u l=0.2u ng=4
+xmbb  vbp   vbp   xab  wl   sg13_lv_pmos w=40u l=0.3u ng=4
 xmn3  nb3   ibias vss  vss  sg13_lv_nmos w=20.8u l=2u ng=2
-xmc3  vbp_r vbnc nb3  vss  sg13_lv_nmos w=20.8u l=0.5u ng=2
+xmc3  vbp   vbnc  nb3  vss  sg13_lv_nmos w=20.8u l=0.5u ng=2
 
 * reset inverter
 xmpi  rst   rst_n vdd   vdd  sg13_lv_pmos w=1u l=0.13u
 xmni  rst   rst_n vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 
-* vbp filter
-* 30 pF rather than the 10 pF that noise needs: MB's gate-to-drain capacitance pulls vbp with
-* out, and with 10 pF that feedback through the gate halved the loop gain from 100 kHz up.
-xrfp  vbp_r vbp  vss  rppd w=0.5u l=1923u
+* gate line
+* TIA and replica share vbp unfiltered, so its noise is common to out and ref. The capacitance
+* holds the charge that MB's gate-to-drain overlap kicks in with out: 0.2 pF over 0.4 V moves
+* vbp 0.6 mV and ref about six times that. nMOS in inversion give 12 fF/um2 (vbp sits 0.54 to
+* 1.04 V above vss); the cmim to vdd keeps the pair's gate drive at high frequency.
 xcfp  vdd   vbp   cap_cmim w=141u l=141u
-* bypass while rst_n is low
-* vbp sits near mid-supply at slow, where each half has only 0.5 V of drive, hence 10 um halves
-xswp1 vbp_r rst_n vbp vdd sg13_lv_pmos w=10u l=0.13u
-xswn1 vbp_r rst   vbp vss sg13_lv_nmos w=10u l=0.13u
+xcgp1  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp2  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp3  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp4  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp5  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp6  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp7  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp8  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp9  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp10 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp11 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp12 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp13 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp14 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp15 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp16 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
 
-* vbn filter
+* load line
+* shared by both loads and filtered, so that its resistor's noise is common too
 xrfn  ibias vbn  vss  rppd w=0.5u l=1923u
 xcfn  vbn   vss   cap_cmim w=81.6u l=81.6u
 xswn2 ibias rst  vbn  vss  sg13_lv_nmos w=4u l=0.13u
 
+* reference output
+* 5 kOhm and 10 pF to vdd: the replica's own noise above 3 MHz stays off ref
+xrrf  rep   ref  vss  rppd w=1u l=20u
+xcrf  ref   vdd  cap_cmim w=82u l=82u
+
 * dac reference, 8 copies of the unit sink at 1.25 uA
-xmpd  vbn_dac vpm vdd  vdd  sg13_lv_pmos w=4u l=2u ng=2
-xmd1  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
-xmd2  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
-xmd3  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
-xmd4  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
-xmd5  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
-xmd6  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
-xmd7  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
-xmd8  vbn_dac vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
+* filtered like the load line, since at code 28 its noise reaches `in` 3.5 times over
+xmpd  vnd   vpm vdd  vdd  sg13_lv_pmos w=4u l=2u ng=2
+xrfd  vnd   vbn_dac vss rppd w=0.5u l=1923u
+xcfd  vbn_dac vss cap_cmim w=100u l=100u
+xswn3 vnd   rst  vbn_dac vss sg13_lv_nmos w=4u l=0.13u
+xmd1  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd2  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd3  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd4  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd5  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd6  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd7  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd8  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
 
 * pedestal reference, 8 copies of the pedestal unit at 5 uA
 * A low-voltage cascode holds their drain at vdd - Vf, the level of `in` that the pedestal sees:
@@ -80,7 +102,7 @@ xmpr8 pdr   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
 xmpc  vbp_ped vcg pdr  vdd  sg13_lv_pmos w=16u l=1u ng=8
 xmn4  nb4   ibias vss   vss  sg13_lv_nmos w=8u l=2u ng=1
 xmc4  vbp_ped vbnc nb4  vss  sg13_lv_nmos w=8u l=0.5u ng=1
-xrpc  vdd   spc   vss   rppd w=1u l=154u
+xrpc  vdd   spc   vss   rppd w=1u l=192u
 xmcg  vcg   vcg   spc   vdd  sg13_lv_pmos w=16u l=1u ng=8
 xmn5  nb5   ibias vss   vss  sg13_lv_nmos w=8u l=2u ng=1
 xmc5  vcg   vbnc  nb5   vss  sg13_lv_nmos w=8u l=0.5u ng=1
