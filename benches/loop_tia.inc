@@ -3,7 +3,7 @@
 .include benches/fixture.inc
 ipd   vdd in dc 3u
 cpd   in vdd {cpd}
-xtop  vdd 0 in out fb rep ref rep ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en poplar_open
+xtop  vdd 0 in out fb ref ref ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en poplar_open
 cl    out 0 0.5p
 clr   ref 0 0.5p
 * the probe: out -> vret -> a -> vinj -> b -> vfwd -> fb, iinj into b

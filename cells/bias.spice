@@ -1,7 +1,7 @@
 * poplar-sense bias: cascoded mirror of ibias, replica bias for vbp, filtered bias lines
 * Hand-written. Every current is a ratio of the 10 uA that flows into ibias.
 
-.subckt bias vdd vss ibias rst_n rep ref vbp vbn vbnc vbnc_r vbp_ped vbn_dac
+.subckt bias vdd vss ibias rst_n vbp vbn vbnc vbnc_r vbp_ped vbn_dac
 
 * nMOS reference
 * 2 fingers of 8u/2u at 10 uA, gate on the input node (wide-swing)
@@ -40,10 +40,11 @@ xmpi  rst   rst_n vdd   vdd  sg13_lv_pmos w=1u l=0.13u
 xmni  rst   rst_n vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * gate line
-* TIA and replica share vbp unfiltered, so its noise is common to out and ref. The capacitance
-* holds the charge that MB's gate-to-drain overlap kicks in with out: 0.2 pF over 0.4 V moves
-* vbp 0.6 mV and ref about six times that. nMOS in inversion give 12 fF/um2 (vbp sits 0.54 to
-* 1.04 V above vss); the cmim to vdd keeps the pair's gate drive at high frequency.
+* TIA and replica share vbp unfiltered, so its noise is common to out and ref. MB's
+* gate-to-drain overlap kicks about 0.1 pF x 0.4 V into vbp with a full-scale swing of out, and
+* ref follows vbp six times over, so vbp carries 30 pF of cmim and about 40 pF of pMOS in
+* inversion (5 to 7 fF/um2 at 0.3 to 0.45 V). Thin-oxide nMOS would give twice that from vbp to
+* vss but leak 1 nA/um2 at 1 V and 85 C, against the 13 uA that sets vbp.
 xcfp  vdd   vbp   cap_cmim w=141u l=141u
 xcgp1  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
 xcgp2  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
@@ -67,11 +68,6 @@ xcgp16 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
 xrfn  ibias vbn  vss  rppd w=0.5u l=1923u
 xcfn  vbn   vss   cap_cmim w=81.6u l=81.6u
 xswn2 ibias rst  vbn  vss  sg13_lv_nmos w=4u l=0.13u
-
-* reference output
-* 5 kOhm and 10 pF to vdd: the replica's own noise above 3 MHz stays off ref
-xrrf  rep   ref  vss  rppd w=1u l=20u
-xcrf  ref   vdd  cap_cmim w=82u l=82u
 
 * dac reference, 8 copies of the unit sink at 1.25 uA
 * filtered like the load line, since at code 28 its noise reaches `in` 3.5 times over

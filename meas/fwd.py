@@ -15,7 +15,7 @@ B = "xtop.xtop.xbias."
 # a schematic, has both wells on wl.
 JUNCTIONS = [
     ("tia_ma_source", "vdd", "in"), ("tia_mb_drain", "out", "in"),
-    ("replica_ma_source", "vdd", T + "in_r"), ("replica_mb_drain", T + "rep", T + "in_r"),
+    ("replica_ma_source", "vdd", T + "in_r"), ("replica_mb_drain", "ref", T + "in_r"),
     ("bias_ma_source", "vdd", B + "wl"), ("bias_ma_drain", B + "xab", B + "wl"),
     ("bias_mb_source", B + "xab", B + "wl"), ("bias_mb_drain", T + "vbp", B + "wl"),
 ]

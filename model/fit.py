@@ -238,7 +238,7 @@ def dac_deck(header, netlist, codes):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/benches/fixture.inc",
-        "xbias vdd 0 ibias rst_n vdd ref vbp vbn vbnc vbnc_r vbp_ped vbn_dac bias",
+        "xbias vdd 0 ibias rst_n vbp vbn vbnc vbnc_r vbp_ped vbn_dac bias",
         "xdac vdd 0 in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped dac",
         "ein ins 0 xbias.wl 0 1",
         "vin in ins 0",

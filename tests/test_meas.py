@@ -261,3 +261,110 @@ def test_search_model_expected_codes():
     assert not judge(22, 22.5, False)
     assert judge(0, 0.0, True) and not judge(1, 0.0, True)
     assert judge(63, 63.0, True) and not judge(62, 63.0, True)
+
+
+# noise over a band
+
+def test_band_max_takes_the_peak_inside_and_the_ends():
+    from poplar_meas import band_max
+    f = _freqs(per_decade=20, f0=1e3, f1=30e6)
+    peak = 1e-12 * (1 + 4 * np.exp(-np.log10(f / 1e6) ** 2 / 0.01))
+    assert band_max(f, peak, 100e3, 10e6) == pytest.approx(5e-12, rel=0.01)
+    falling = 1e-12 * (1e5 / f) ** 0.5
+    assert band_max(f, falling, 100e3, 10e6) == pytest.approx(1e-12, rel=0.01)
+    assert band_max(f, falling[::-1].copy(), 100e3, 10e6) == pytest.approx(
+        spot_noise(f, falling[::-1].copy(), 10e6), rel=1e-9)
+    with pytest.raises(MeasError):
+        band_max(f, falling, 100e3, 100e6)
+
+
+def test_integrated_white_and_pink_noise():
+    from poplar_meas import integrated_noise
+    f = _freqs(per_decade=20, f0=1e3, f1=30e6)
+    white = np.full(f.size, 2e-12)
+    assert integrated_noise(f, white, 10e3, 10e6) == pytest.approx(2e-12 * math.sqrt(10e6 - 10e3), rel=0.005)
+    # 1/f in power: the rms over a band is k sqrt(ln(f1/f0))
+    pink = 3e-12 * np.sqrt(1e6 / f)
+    assert integrated_noise(f, pink, 10e3, 10e6) == pytest.approx(
+        3e-12 * math.sqrt(1e6 * math.log(1000)), rel=0.005)
+    with pytest.raises(MeasError):
+        integrated_noise(f, white, 10e3, 1e9)
+
+
+# damping from a step
+
+def _second_order_step(zeta, f0=20e6, step=-13e-3, t_step=50e-9, t_end=1.05e-6):
+    t = np.linspace(0, t_end, 20001)
+    w = 2 * math.pi * f0
+    x = np.clip(t - t_step, 0, None)
+    if zeta < 1:
+        wd = w * math.sqrt(1 - zeta ** 2)
+        y = 1 - np.exp(-zeta * w * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * x))
+    else:
+        y = 1 - np.exp(-w * x) * (1 + w * x)
+    return t, 0.9 + step * y
+
+
+def test_step_overshoot_and_damping_of_a_second_order_step():
+    from poplar_meas import damping_from_overshoot, step_overshoot
+    for zeta in (0.3, 0.5, 0.7):
+        for step in (-13e-3, 13e-3):
+            t, y = _second_order_step(zeta, step=step)
+            overshoot, measured = step_overshoot(t, y, 50e-9, 250e-9)
+            assert measured == pytest.approx(step, rel=1e-3)
+            assert overshoot == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), abs=2e-3)
+            assert damping_from_overshoot(overshoot) == pytest.approx(zeta, abs=0.01)
+    t, y = _second_order_step(1.0)
+    assert step_overshoot(t, y, 50e-9, 250e-9)[0] == 0
+    assert damping_from_overshoot(0.0) == 1.0
+    with pytest.raises(MeasError):
+        damping_from_overshoot(1.2)
+
+
+def test_step_overshoot_refuses_a_step_still_moving():
+    from poplar_meas import step_overshoot
+    t, y = _second_order_step(0.05, f0=2e6)
+    with pytest.raises(MeasError):
+        step_overshoot(t, y, 50e-9, 250e-9)
+
+
+def test_margin_of_the_two_pole_loop():
+    from poplar_meas import margin_from_damping
+    # L(s) = w^2 / (s (s + 2 zeta w)): solved for its crossover by bisection
+    for zeta in (0.3, 0.5, 0.7071, 1.0):
+        lo, hi = 1e-3, 1e3
+        for _ in range(200):
+            mid = math.sqrt(lo * hi)
+            lo, hi = (mid, hi) if 1 / (mid * math.hypot(mid, 2 * zeta)) > 1 else (lo, mid)
+        expect = 90 - math.degrees(math.atan(lo / (2 * zeta)))
+        assert margin_from_damping(zeta) == pytest.approx(expect, abs=0.1)
+    assert margin_from_damping(0.5) == pytest.approx(51.8, abs=0.1)
+    with pytest.raises(MeasError):
+        margin_from_damping(0)
+
+
+# the tail of a long pulse
+
+def _pulse_raw(path, tail_mv, t_end=50e-6):
+    t = np.linspace(0, t_end, 50001)
+    out = np.full(t.size, 0.9)
+    during = (t >= 2e-6) & (t < 42.005e-6)
+    out[during] = 0.5
+    after = t >= 42.005e-6
+    out[after] = 0.9 - tail_mv * 1e-3 * np.exp(-(t[after] - 42.005e-6) / 10e-6) / math.exp(-0.1)
+    write_raw(path, "Transient Analysis", ["time", "v(out)", "v(ref)"], ["time", "voltage", "voltage"],
+              [t, out, np.full(t.size, 0.9)])
+
+
+def test_pulse_memory_reads_the_tail(tmp_path, monkeypatch, capsys):
+    import pulse
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    _pulse_raw(tmp_path / "pulse.raw", 3.0)
+    pulse.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["memory_mv"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(printed["memory_5us_mv"]) == pytest.approx(3.0 * math.exp(-0.4), rel=1e-3)
+    assert float(printed["swing_v"]) == pytest.approx(0.4, rel=1e-3)
+    _pulse_raw(tmp_path / "pulse.raw", 3.0, t_end=45e-6)
+    with pytest.raises(MeasError):
+        pulse.main()
