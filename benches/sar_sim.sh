@@ -1,9 +1,5 @@
 #!/usr/bin/env bash
-# poplar-sense: the calibration logic's benches in Icarus, run from the project's root.
-#   tests/sar_tb.sv        self-checking bench around a behavioural front end -> failures
-#   tests/sar_reset_tb.sv  outputs unknown while rst_n is held low            -> unknown_after_reset
-# Prints the two figures as 'name = number'. Exits non-zero when a bench fails to compile or
-# to run, or prints no figure. Build output and logs go to $SIGNOFF_DIR, else build/sar/sim.
+# logic benches in Icarus; logs go to $SIGNOFF_DIR, else build/sar/sim
 set -u
 
 out=${SIGNOFF_DIR:-build/sar/sim}

@@ -1,26 +1,3 @@
-// poplar-sense: calibration logic.
-//
-// A 6-bit successive-approximation search that sets the current DAC so that the TIA output
-// meets the replica level (poplar-sense architecture, "Blocks: one file each").
-//
-// Timing of one trial (two clocks a bit), counted in rising clock edges:
-//   edge k        code changes: the earlier bit decided, the bit under trial set
-//   edge k+1      the comparator strobes (clk high is its evaluate phase, gated by en)
-//   fall after    cmp is taken (the comparator's SR latch holds it through clk low)
-//   edge k+2      = edge k of the next trial
-// cmp = 1: the TIA output is above the replica, so the DAC sinks too much: clear the bit.
-// cmp = 0: keep it.
-//
-// From the rise of rst_n: up to one clock to the first edge, two edges in the reset
-// synchroniser, the first code at the next edge, then 6 trials of 2 clocks: done rises
-// at most 15 clocks after rst_n (1.5 us at 10 MHz), within the 17-clock budget.
-//
-// en comes from a falling-edge register with no asynchronous clear, so it changes only while
-// clk is low, also when a reset arrives mid-search: the comparator's clock gate (clk AND en)
-// never cuts a strobe short. In reset it clears at the first falling edge. en stays high
-// through the whole search, so the comparator also strobes at the edges where the code moves;
-// those answers are never taken.
-
 `timescale 1ns / 1ps
 
 module sar (
@@ -32,14 +9,14 @@ module sar (
     output logic       en       // comparator clock gate: high while calibrating
 );
 
-    // ---- reset synchroniser: asynchronous assert, synchronous release -------------------
+    // reset synchroniser: asynchronous assert, synchronous release
     logic rst_meta, rst_sync_n;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
         else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
 
-    // ---- search state --------------------------------------------------------------------
+    // search state
     typedef enum logic [1:0] {
         IDLE   = 2'd0,  // waiting for the first edge out of reset
         STROBE = 2'd1,  // code under trial is out; the next rising edge strobes
@@ -79,13 +56,15 @@ module sar (
             endcase
         end
 
-    // ---- falling-edge registers ------------------------------------------------------------
+    // falling-edge registers
     // cmp is taken only at the fall that ends a strobe (phase DECIDE during that clk high).
     always_ff @(negedge clk or negedge rst_sync_n)
         if (!rst_sync_n)           cmp_q <= 1'b0;
         else if (phase == DECIDE)  cmp_q <= cmp;
 
-    // en: high from the fall after the first code until the fall after the last strobe.
+    // en changes only at falling edges and has no asynchronous clear, so a reset arriving
+    // mid-search never cuts a strobe short: the comparator's gate (clk and en) sees it low
+    // only while clk is low
     always_ff @(negedge clk)
         en <= rst_sync_n && (phase == STROBE || (phase == DECIDE && !trial[0]));
 

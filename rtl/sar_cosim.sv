@@ -1,11 +1,7 @@
-// poplar-sense: the calibration logic as seen by ngspice's d_cosim (Verilator library).
-//
-// vlnggen orders the ports of the top module by itself, so the wrapper has one input vector
-// and one output vector. d_cosim maps the bridges' digital nodes onto each vector from its
-// leftmost bit down:
-//   A... [clk rst_n cmp] [b5 b4 b3 b2 b1 b0 done en] ...
 `timescale 1ns / 1ps
 
+// vlnggen orders a module's ports by itself, so d_cosim gets one input vector and one output
+// vector, mapped from the leftmost bit down
 module sar_cosim (
     input  logic [2:0] dig_in,   // {clk, rst_n, cmp}
     output logic [7:0] dig_out   // {code[5:0], done, en}

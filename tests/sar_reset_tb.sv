@@ -1,10 +1,3 @@
-// poplar-sense: reset test of the calibration logic.
-//
-// rst_n is held low from the start while the clock runs with random high and low times and
-// cmp takes random values, unknown and floating ones included (a comparator that has not
-// settled at power-up). After the first two rising clock edges, every output bit is looked at
-// just after each clock edge and just before the next one; each look that finds an x or z
-// counts once. Prints 'unknown_after_reset = N'.
 `timescale 1ns / 1ps
 
 module sar_reset_tb;

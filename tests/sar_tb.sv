@@ -1,24 +1,11 @@
-// poplar-sense: self-checking bench of the calibration logic around a behavioural front end.
-//
-// The front end: the dark current is an integer target in LSB; the comparator answers
-// cmp = (code > target + offset) for the code it sees at a strobe (a rising clk edge with en
-// high), TDEC after the edge, and holds it through clk low. To prove that the logic takes cmp
-// at the falling edge after the strobe and nowhere else, cmp carries the answer only from TDEC
-// after a strobe to THOLD after the following fall; at any other time it carries the opposite.
-// A strobe at an edge where the code moves sees a settling DAC, and also answers wrongly.
-//
-// Checked for every case: the code found (exact, or within one LSB where the comparator has an
-// offset), done within 17 clocks of the rise of rst_n, en high while calibrating and low after
-// done, en changing only while clk is low, and for every trial the order: code change at a
-// rising edge k, strobe at edge k+1 with en high and the code still, decision applied at edge
-// k+2. Each case after the first is a re-calibration after a reset; one reset comes in the
-// middle of a search. Prints 'failures = N' at the end.
 `timescale 1ns / 1ps
 
+// The comparator's answer is valid only from TDEC after a strobe to THOLD after the next fall;
+// at any other time cmp carries the opposite, so a capture at the wrong edge is caught.
 module sar_tb;
 
     localparam real TCLK       = 100.0;  // 10 MHz
-    localparam int  MAX_CLOCKS = 17;     // rst_n rise to done (architecture, "Operating point and budgets")
+    localparam int  MAX_CLOCKS = 17;     // rst_n rise to done
     localparam real TDEC       = 8.0;    // comparator decision after the strobe edge
     localparam real THOLD      = 2.0;    // answer kept past the capture fall
     localparam real TOBS       = 1.0;    // look at the outputs this long after an edge
@@ -46,7 +33,7 @@ module sar_tb;
         end
     endtask
 
-    // ---- behavioural front end --------------------------------------------------------------
+    // behavioural front end
     int   thr = 0;            // target + comparator offset, in LSB
     logic in_window = 1'b0;   // the comparator's answer is valid
     logic free_run = 1'b0;    // after done: cmp toggles at random
@@ -68,7 +55,7 @@ module sar_tb;
             end
         end
 
-    // ---- monitors -----------------------------------------------------------------------------
+    // monitors
     realtime t_posedge = -1.0;
     realtime t_done    = -1.0;
 
@@ -87,7 +74,7 @@ module sar_tb;
     always @(negedge done)
         if (rst_n === 1'b1) check(1'b0, "done fell while rst_n was high");
 
-    // ---- procedures -----------------------------------------------------------------------------
+    // procedures
     function automatic int clamp63(input int v);
         return v < 0 ? 0 : (v > 63 ? 63 : v);
     endfunction
@@ -181,7 +168,7 @@ module sar_tb;
         end
     endtask
 
-    // ---- cases ------------------------------------------------------------------------------------
+    // cases
     // targets: both ends, just beyond them, far beyond them, every bit boundary of the MSB, then a
     // fixed-seed draw over and beyond the range
     int fixed_targets[] = '{0, 63, -1, 64, -40, 120, 1, 62, 31, 32, 21, 42};
