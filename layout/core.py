@@ -2,23 +2,24 @@ import os
 import pya
 
 # device sizes (um) and unit counts
-MA_L = 0.13
+MA_L = 0.2
 MB_L = 0.30
 MC_L = 0.5
 MN_L = 2.0
 P_FINGER_W = 10
 P_UNIT_FINGERS = 10
-N_FINGER_W = 8
+N_FINGER_W = 6
 N_UNIT_FINGERS = 13
 RF_SQUARES = 60
 RF_W = 1
-RFR_SEGMENTS = 4
-CFR_SIDE = 6
-CPR_SIDE = 18.3
+RFR_SEGMENTS = 2
+CF_SIDE = 6
+CFR_SIDE = 7
+CPR_SIDE = 25.9
 
 # rows, left to right: A main unit, R replica unit, D dummy
-P_ROW = "DAAARAARAAAD"
-N_ROW = "DAARAAD"
+P_ROW = "DARAARAARAD"
+N_ROW = "DARAARAD"
 
 # spacing (um)
 TAP_GAP = 0.4
@@ -36,7 +37,7 @@ RES_PITCH = 2.5
 # gates below it, well taps below the gates, MB's drains above its well; vdd tracks part in from
 # in_r and out from ref
 P_SLOTS = [0.9, 2.25, 3.6, 4.95, 6.3, 7.65, 9.0]
-N_SLOTS = [0.9, 2.2, 3.5, 4.8, 6.1, 7.4]
+N_SLOTS = [0.55, 1.6, 2.65, 3.7, 4.75, 5.8]
 GATE_SLOTS = [-1.0, -2.2]
 TAP_SLOTS = [-3.6, -4.95, -6.3]
 DRAIN_SLOTS = [P_FINGER_W + 1.6, P_FINGER_W + 2.95, P_FINGER_W + 4.3]
@@ -288,7 +289,7 @@ head_stub(fb, fb[0] + 1.5)
 stack(fb[0] + 1.5, fb[1], "Metal1", "Metal3", 1.2)
 label("Metal3", "fb", fb[0] + 0.9, fb[1] - 0.6, fb[0] + 2.1, fb[1] + 0.6)
 
-# MIM capacitors: Cf_r beside the risers, Cpr beyond it
+# MIM capacitors: Cf_r beside the risers, Cpr beyond it, Cf past fb
 cap_ends = []
 
 
@@ -308,9 +309,13 @@ cpr_y = Y_MB - 1.5
 cfr_y = snap(cpr_y + (CPR_SIDE - CFR_SIDE) / 2)
 mim(CFR_SIDE, X_A1 + 10.0, cfr_y, "fb_r", "in_r")
 mim(CPR_SIDE, X_A1 + 10.0 + CFR_SIDE + 1.8, cpr_y, "in_r", "vdd")
+# Cf sits past fb with its top plate level with it; Rf lies between fb and in, so the wire to in
+# runs back under the resistors
+mim(CF_SIDE, fb[0] + 6.0, fb[1] + 1.5 - CF_SIDE, "fb", "in")
+landing = dict(right_x, fb=fb[0] + 1.5)
 for net, x1, y in cap_ends:
-    rect("Metal4", right_x[net] - 0.4, y - 0.4, x1, y + 0.4)
-    vias("Via3", right_x[net], y)
+    rect("Metal4", landing[net] - 0.4, y - 0.4, x1, y + 0.4)
+    vias("Via3", landing[net], y)
 
 # risers: vertical Metal3 through every track of their net
 for side in (left_x, right_x):
