@@ -30,7 +30,8 @@ rb5 s5 b5 1k
 iib  vdd ibias dc 10u
 rib  ibias 0 10meg
 vrst rst_n 0 {vdd}
-xbias vdd 0 ibias rst_n vbp vbn vbnc vbnc_r vbp_ped vbn_dac bias
+* no replica here: the reference output's capacitor sits on vdd
+xbias vdd 0 ibias rst_n vdd vbp vbn vbnc vbnc_r vbp_ped vbn_dac bias
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * poplar-sense bias: cascoded mirror of ibias, replica bias for vbp, filtered bias lines
 * Hand-written. Every current is a ratio of the 10 uA that flows into ibias.
 
-.subckt bias vdd vss ibias rst_n vbp vbn vbnc vbnc_r vbp_ped vbn_dac
+.subckt bias vdd vss ibias rst_n ref vbp vbn vbnc vbnc_r vbp_ped vbn_dac
 
 * nMOS reference
 * 2 fingers of 8u/2u at 10 uA, gate on the input node (wide-swing)
@@ -27,6 +27,8 @@ xmp2  vbnc_r vpm  vdd   vdd  sg13_lv_pmos w=16u l=2u ng=8
 xrvf  vdd   wl    vss   rppd w=1u l=96u
 xmn2  nw2   ibias vss  vss  sg13_lv_nmos w=16u l=2u ng=2
 xmc2  wl    vbnc  nw2   vss  sg13_lv_nmos w=16u l=0.5u ng=2
+* the stack's gate-to-body capacitance kicks wl with vbp, and vbp follows wl
+xcwl  vdd   wl    cap_cmim w=57.7u l=57.7u
 
 * replica bias for vbp
 * 4 fingers each of MA and MB at the core's density, 13 uA
@@ -62,12 +64,33 @@ xcgp13 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
 xcgp14 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
 xcgp15 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
 xcgp16 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp17 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp18 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp19 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp20 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp21 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp22 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp23 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp24 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp25 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp26 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp27 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp28 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp29 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp30 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp31 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp32 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
 
 * load line
 * shared by both loads and filtered, so that its resistor's noise is common too
 xrfn  ibias vbn  vss  rppd w=0.5u l=1923u
 xcfn  vbn   vss   cap_cmim w=81.6u l=81.6u
 xswn2 ibias rst  vbn  vss  sg13_lv_nmos w=4u l=0.13u
+
+* reference output
+* 10 pF to vdd slows the replica's loop to about 3 MHz, so that its own noise above that stays
+* off ref and the gate line's kick reaches ref smoothed
+xcrf  ref   vdd  cap_cmim w=115.5u l=115.5u
 
 * dac reference, 8 copies of the unit sink at 1.25 uA
 * filtered like the load line, since at code 28 its noise reaches `in` 3.5 times over

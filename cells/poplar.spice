@@ -2,7 +2,7 @@
 * poplar_open brings out fb and fb_r for the loop benches; poplar joins them to out and ref
 
 .subckt poplar_open vdd vss in out fb ref fb_r ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en
-xbias vdd vss ibias rst_n vbp vbn vbnc vbnc_r vbp_ped vbn_dac bias
+xbias vdd vss ibias rst_n ref vbp vbn vbnc vbnc_r vbp_ped vbn_dac bias
 * one gate line and one load line for the TIA and its replica, so that their noise is common to
 * out and ref
 xcore vdd vss in out fb in_r ref fb_r vbp vbn vbnc vbp vbn vbnc_r core
