@@ -177,6 +177,27 @@ meas tran ib avg i(vdd) from=1605n to=2605n > /dev/null
 meas tran ic avg i(vdd) from=3005n to=4005n > /dev/null
 meas tran ioff avg i(vdd) from=4100n to=4600n > /dev/null
 
+* input capacitance with en low: the charge that sp sends into inp across the common-mode steps
+* of the en-low stretches, less Cinp's share
+let cinoff = -1
+let noff = 0
+foreach ta 1209n 2609n
+  let tb = $ta + 190e-9
+  let qs = 1
+  let va = -1
+  let vb = -1
+  meas tran qs integ i(vsp) from=$ta to=$&tb > /dev/null
+  meas tran va find v(inp) at=$ta > /dev/null
+  meas tran vb find v(inp) at=$&tb > /dev/null
+  if (qs < 0) & (va > 0) & (vb > va + 0.1)
+    let noff = noff + 1
+    let cs = -qs / (vb - va) - 0.5e-12
+    if cs > cinoff
+      let cinoff = cs
+    end
+  end
+end
+
 * figures of the transient (a measurement that failed prints no figure)
 if bad = 0
   echo "wrong = $&nwrong"
@@ -204,6 +225,12 @@ if (ia < 0.5) & (ib < 0.5) & (ic < 0.5)
     let ion = -1e6 * ic
   end
   echo "idd_ua = $&ion"
+end
+if noff = 2
+  let cinoffff = 1e15 * cinoff
+  echo "cin_off_ff = $&cinoffff"
+else
+  echo "error: en-low charge measured at $&noff of 2 steps; cin_off_ff not printed"
 end
 if ioff < 0.5
   let ioffua = -1e6 * ioff

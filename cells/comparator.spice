@@ -20,7 +20,7 @@ Xi2n  d2   d1   vss  vss  sg13_lv_nmos w=0.15u l=1u
 
 Xi3p  lat  d2   vdd  vdd  sg13_lv_pmos w=1u l=0.13u
 Xi3n  lat  d2   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-* switch phase sq = nand(gb, rdy)
+* switch phases sqn = nand(gb, rdy) for inn and sqp = nand(gb, rdy, en) for inp
 * the switches stay open from the clock's rise until the latch has rested in reset again
 Xi4p  e1   lat  vdd  vdd  sg13_lv_pmos w=0.3u l=1u
 Xi4n  e1   lat  vss  vss  sg13_lv_nmos w=0.15u l=1u
@@ -28,29 +28,49 @@ Xi5p  e2   e1   vdd  vdd  sg13_lv_pmos w=0.3u l=1u
 Xi5n  e2   e1   vss  vss  sg13_lv_nmos w=0.15u l=1u
 Xi6p  rdy  e2   vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u
 Xi6n  rdy  e2   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
-Xs1p  sq   gb   vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u
-Xs2p  sq   rdy  vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u
-Xs1n  sq   gb   sx   vss  sg13_lv_nmos w=0.3u l=0.13u
-Xs2n  sx   rdy  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+* With en low the inp switch stays open, so that out carries no sampling capacitor after
+* calibration. The inn switch ignores en and stays closed on ref: a stale capacitor thrown onto ref
+* as en rises left the replica about 12 mV off at the first strobe, 50 ns later, at typ.
+* sqn's third input is tied on, so that both phases switch through the same stack
+* each phase drives one switch and two dummies, so the gates and drivers are sized for that load;
+* sqbp's and sqbn's nMOS stay at the minimum width, which gave the least kickback at the opening
+Xsn1p sqn  gb   vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u
+Xsn2p sqn  rdy  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u
+Xsn3p sqn  vdd  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u
+Xsn1n sqn  gb   snx  vss  sg13_lv_nmos w=0.22u l=0.13u
+Xsn2n snx  rdy  sny  vss  sg13_lv_nmos w=0.22u l=0.13u
+Xsn3n sny  vdd  vss  vss  sg13_lv_nmos w=0.22u l=0.13u
+Xsp1p sqp  gb   vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u
+Xsp2p sqp  rdy  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u
+Xsp3p sqp  en   vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u
+Xsp1n sqp  gb   spx  vss  sg13_lv_nmos w=0.22u l=0.13u
+Xsp2n spx  rdy  spy  vss  sg13_lv_nmos w=0.22u l=0.13u
+Xsp3n spy  en   vss  vss  sg13_lv_nmos w=0.22u l=0.13u
 
 * sampling switches
 * Each switch's n-well is tied to its input: with the well on vdd the switch has over 250 kOhm at
 * the lowest input at ss, 1.0 V, -40 C, and Cs no longer tracks a 60 mV step.
-Xswp  inp  sw   ap   inp  sg13_lv_pmos w=3u l=0.13u
-Xswn  inn  sw   an   inn  sg13_lv_pmos w=3u l=0.13u
+Xswp  inp  swp  ap   inp  sg13_lv_pmos w=3u l=0.13u
+Xswn  inn  swn  an   inn  sg13_lv_pmos w=3u l=0.13u
 * half-size dummies on both sides of each switch take up its channel charge
-* swb falls one stage ahead of sw and rises a little slower (weak pMOS), so the dummies take the
-* charge as the switches open and give it back as they close
-Xdbp  swb  sq   vdd  vdd  sg13_lv_pmos w=0.3u l=0.2u
-Xdbn  swb  sq   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
-Xdqp  sqb  sq   vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u
-Xdqn  sqb  sq   vss  vss  sg13_lv_nmos w=0.15u l=0.13u
-Xdsp  sw   sqb  vdd  vdd  sg13_lv_pmos w=1u l=0.13u
-Xdsn  sw   sqb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-Xdp1  inp  swb  inp  inp  sg13_lv_pmos w=1.5u l=0.13u
-Xdp2  ap   swb  ap   inp  sg13_lv_pmos w=1.5u l=0.13u
-Xdn1  inn  swb  inn  inn  sg13_lv_pmos w=1.5u l=0.13u
-Xdn2  an   swb  an   inn  sg13_lv_pmos w=1.5u l=0.13u
+* swbp and swbn fall one stage ahead of swp and swn and rise a little slower (weak pMOS), so the
+* dummies take the charge as the switches open and give it back as they close
+Xdbpp swbp sqp  vdd  vdd  sg13_lv_pmos w=0.15u l=0.2u
+Xdbpn swbp sqp  vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+Xdqpp sqbp sqp  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u
+Xdqpn sqbp sqp  vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+Xdspp swp  sqbp vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
+Xdspn swp  sqbp vss  vss  sg13_lv_nmos w=0.25u l=0.13u
+Xdbnp swbn sqn  vdd  vdd  sg13_lv_pmos w=0.15u l=0.2u
+Xdbnn swbn sqn  vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+Xdqnp sqbn sqn  vdd  vdd  sg13_lv_pmos w=0.15u l=0.13u
+Xdqnn sqbn sqn  vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+Xdsnp swn  sqbn vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u
+Xdsnn swn  sqbn vss  vss  sg13_lv_nmos w=0.25u l=0.13u
+Xdp1  inp  swbp inp  inp  sg13_lv_pmos w=1.5u l=0.13u
+Xdp2  ap   swbp ap   inp  sg13_lv_pmos w=1.5u l=0.13u
+Xdn1  inn  swbn inn  inn  sg13_lv_pmos w=1.5u l=0.13u
+Xdn2  an   swbn an   inn  sg13_lv_pmos w=1.5u l=0.13u
 * sampling capacitors, about 0.22 pF
 Xcsp  ap   vss  cap_cmim w=12u l=12u
 Xcsn  an   vss  cap_cmim w=12u l=12u
