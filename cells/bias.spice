@@ -1,4 +1,4 @@
-* poplar-sense bias: cascoded mirror of ibias, replica bias for vbp, filtered bias lines
+* poplar-sense bias: cascoded mirror of ibias, replica bias for vbp, the shared gate and load lines
 * Hand-written. Every current is a ratio of the 10 uA that flows into ibias.
 
 .subckt bias vdd vss ibias rst_n ref vbp vbn vbnc vbnc_r vbp_ped vbn_dac
@@ -44,7 +44,7 @@ xmni  rst   rst_n vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * gate line
 * TIA and replica share vbp unfiltered, so its noise is common to out and ref. MB's
 * gate-to-drain overlap kicks about 0.1 pF x 0.4 V into vbp with a full-scale swing of out, and
-* ref follows vbp six times over, so vbp carries 30 pF of cmim and about 40 pF of pMOS in
+* ref follows vbp six times over, so vbp carries 30 pF of cmim and about 80 pF of pMOS in
 * inversion (5 to 7 fF/um2 at 0.3 to 0.45 V). Thin-oxide nMOS would give twice that from vbp to
 * vss but leak 1 nA/um2 at 1 V and 85 C, against the 13 uA that sets vbp.
 xcfp  vdd   vbp   cap_cmim w=141u l=141u
@@ -88,7 +88,7 @@ xcfn  vbn   vss   cap_cmim w=81.6u l=81.6u
 xswn2 ibias rst  vbn  vss  sg13_lv_nmos w=4u l=0.13u
 
 * reference output
-* 10 pF to vdd slows the replica's loop to about 3 MHz, so that its own noise above that stays
+* 20 pF to vdd slows the replica's loop to about 2 MHz, so that its own noise above that stays
 * off ref and the gate line's kick reaches ref smoothed
 xcrf  ref   vdd  cap_cmim w=115.5u l=115.5u
 
