@@ -47,39 +47,41 @@ xmni  rst   rst_n vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * ref follows vbp six times over, so vbp carries 30 pF of cmim and about 80 pF of pMOS in
 * inversion (5 to 7 fF/um2 at 0.3 to 0.45 V). Thin-oxide nMOS would give twice that from vbp to
 * vss but leak 1 nA/um2 at 1 V and 85 C, against the 13 uA that sets vbp.
+* Short channels: at L = 10 um the pMOS's own channel resistance put 1.9 pA/rtHz on the input
+* at 10 MHz.
 xcfp  vdd   vbp   cap_cmim w=141u l=141u
-xcgp1  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp2  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp3  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp4  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp5  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp6  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp7  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp8  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp9  vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp10 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp11 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp12 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp13 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp14 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp15 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp16 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp17 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp18 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp19 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp20 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp21 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp22 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp23 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp24 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp25 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp26 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp27 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp28 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp29 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp30 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp31 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
-xcgp32 vdd   vbp   vdd  vdd  sg13_lv_pmos w=50u l=10u ng=5
+xcgp1  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp2  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp3  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp4  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp5  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp6  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp7  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp8  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp9  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp10 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp11 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp12 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp13 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp14 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp15 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp16 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp17 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp18 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp19 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp20 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp21 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp22 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp23 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp24 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp25 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp26 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp27 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp28 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp29 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp30 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp31 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
+xcgp32 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
 
 * load line
 * shared by both loads and filtered, so that its resistor's noise is common too

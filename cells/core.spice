@@ -18,10 +18,10 @@ xmc  out  vbnc ya   vss  sg13_lv_nmos w=312u l=0.5u ng=52
 xmn  ya   vbn  vss  vss  sg13_lv_nmos w=312u l=2u ng=52
 
 * feedback
-* Cf beside MB's drain-to-well junction (about 0.12 pF): 55 to 60 degrees on the whole loop at
-* full scale, where the break at fb alone reads 5 to 8 degrees more
-xrf  fb   in   vss  rppd w=1u l=60u
-xcf  fb   in   cap_cmim w=6u l=6u
+* 56 squares and 24 fF of cmim beside MB's drain-to-well junction (about 0.1 pF): 20 MHz with
+* 53 to 57 degrees on the whole loop at full scale, where the break at fb reads 1 to 2 more
+xrf  fb   in   vss  rppd w=1u l=56u
+xcf  fb   in   cap_cmim w=4u l=4u
 
 * replica pair and load, 1:2 at the same density
 * out is read against ref, so the replica's own noise counts: at 1:4 it was twice the TIA's
@@ -33,7 +33,7 @@ xmnr yr   vbn_r vss  vss  sg13_lv_nmos w=156u l=2u ng=26
 * replica feedback, 2:1 impedances
 * Cpr stands in for the photodiode, so that the replica answers its gate and load lines as the
 * TIA does and their noise cancels in out - ref
-xrfr fb_r in_r vss  rppd w=1u l=120u
+xrfr fb_r in_r vss  rppd w=1u l=112u
 xcfr fb_r in_r cap_cmim w=7u l=7u
 xcpr in_r vdd  cap_cmim w=25.9u l=25.9u
 .ends core
