@@ -19,11 +19,11 @@ xtop  vdd 0 in out ref ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en poplar
 cl    out 0 0.5p
 clr   ref 0 0.5p
 ccmp  cmp 0 5f
-.save v(vdd) v(in) v(out) v(ref) v(xtop.xtop.vbp) v(xtop.xtop.vbn)
+.save v(vdd) v(in) v(out) v(ref) v(xtop.xtop.vbp) v(xtop.xtop.vbn) v(xtop.xtop.vbn_dac)
 
 .control
 set num_threads=1
 tran 5n 40u 0 20n uic
-write startup.raw v(vdd) v(in) v(out) v(ref) v(xtop.xtop.vbp) v(xtop.xtop.vbn)
+write startup.raw v(vdd) v(in) v(out) v(ref) v(xtop.xtop.vbp) v(xtop.xtop.vbn) v(xtop.xtop.vbn_dac)
 .endc
 .end

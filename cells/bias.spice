@@ -23,7 +23,7 @@ xmp1  vbnc  vpm   vdd   vdd  sg13_lv_pmos w=16u l=2u ng=8
 xmp2  vbnc_r vpm  vdd   vdd  sg13_lv_pmos w=16u l=2u ng=8
 
 * well level
-* 10 uA through 96 squares of rppd, Vf about 0.25 V
+* 10 uA through 96 squares of rppd: wl 0.25 V below vdd, where `in` rests 0.21 V below
 xrvf  vdd   wl    vss   rppd w=1u l=96u
 xmn2  nw2   ibias vss  vss  sg13_lv_nmos w=16u l=2u ng=2
 xmc2  wl    vbnc  nw2   vss  sg13_lv_nmos w=16u l=0.5u ng=2
@@ -94,12 +94,16 @@ xswn2 ibias rst  vbn  vss  sg13_lv_nmos w=4u l=0.13u
 * off ref and the gate line's kick reaches ref smoothed
 xcrf  ref   vdd  cap_cmim w=115.5u l=115.5u
 
-* dac reference, 8 copies of the unit sink at 1.25 uA
-* filtered like the load line, since at code 28 its noise reaches `in` 3.5 times over
-xmpd  vnd   vpm vdd  vdd  sg13_lv_pmos w=4u l=2u ng=2
+* dac reference, 32 copies of the unit sink at 5 uA
+* Filtered, since at code 28 its noise reaches `in` almost as it is. 5 uA rather than 1.25 uA
+* charges the filter's 15 pF within the start-up time.
+xmpd  vnd   vpm vdd  vdd  sg13_lv_pmos w=16u l=2u ng=8
 xrfd  vnd   vbn_dac vss rppd w=0.5u l=1923u
 xcfd  vbn_dac vss cap_cmim w=100u l=100u
-xswn3 vnd   rst  vbn_dac vss sg13_lv_nmos w=4u l=0.13u
+* bypass while rst_n is low, both halves: vbn_dac sits near mid-supply, where a lone nMOS has
+* only 0.4 V of drive at slow and left the filter settling over 15 us
+xswn3 vnd   rst   vbn_dac vss sg13_lv_nmos w=10u l=0.13u
+xswp3 vnd   rst_n vbn_dac vdd sg13_lv_pmos w=10u l=0.13u
 xmd1  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
 xmd2  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
 xmd3  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
@@ -108,6 +112,30 @@ xmd5  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
 xmd6  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
 xmd7  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
 xmd8  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd9  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd10 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd11 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd12 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd13 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd14 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd15 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd16 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd17 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd18 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd19 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd20 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd21 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd22 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd23 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd24 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd25 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd26 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd27 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd28 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd29 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd30 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd31 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+xmd32 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
 
 * pedestal reference, 8 copies of the pedestal unit at 5 uA
 * A low-voltage cascode holds their drain at vdd - Vf, the level of `in` that the pedestal sees:

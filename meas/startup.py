@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from poplar_meas import MeasError, emit, find_plot, read_raw, run_dir  # noqa: E402
 
-SIGNALS = ["v(out)", "v(ref)", "v(xtop.xtop.vbp)", "v(xtop.xtop.vbn)"]
+SIGNALS = ["v(out)", "v(ref)", "v(xtop.xtop.vbp)", "v(xtop.xtop.vbn)", "v(xtop.xtop.vbn_dac)"]
 TOL = 1e-3
 TAIL = 2e-6
 
