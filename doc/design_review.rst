@@ -31,15 +31,19 @@ Review of the architecture
      - A bias filter slow enough for the noise budget settles over the start-up row, and a
        reset released during settling locks a wrong code.
      - high
-     - Kit-MOS switches short the vbp and vbn filter resistors while rst_n is low. The
-       datasheet states the earliest rst_n rise.
+     - Kit-MOS switches short the vbn and vbn_dac filter resistors while rst_n is low (vbp has
+       no filter since the gate lines were shared). The datasheet states the earliest rst_n
+       rise.
      - startup at every corner (row startup); ``make powerup`` (1 us and 100 us ramps, rst_n
        at its earliest allowed rise, three corners), recorded in doc/powerup.md.
    * - R3
      - Bias-line noise reaches the input multiplied by gm/gmb, and vbn was unfiltered.
      - medium
-     - vbp and vbn each filtered by 1 MOhm of rppd and cap_cmim (30 pF on vbp, 10 pF on vbn).
-     - tia_noise at every corner (row noise), which prints the five largest contributors.
+     - Later (S9, Q3): TIA and replica share one gate line and one load line, so the bias
+       cell's noise is common to out and ref; vbn and vbn_dac are filtered (1 MOhm and 10 or
+       15 pF).
+     - tia_noise at every corner on out - ref (rows noise and noise_band), which prints the
+       largest contributors at 1 MHz and 100 kHz.
    * - R4
      - A bias diode like MA gives no usable rest point, and a ratio bias gives a
        temperature-proportional one.
@@ -67,10 +71,11 @@ Review of the architecture
    * - R8
      - Cf too small for 45 degrees (checked with the two-node model, partly rejected).
      - low
-     - The two-node model; the loop bench chooses Cf. The TIA now needs no capacitor beyond
+     - The two-node model; the loop benches choose Cf. Later (S7): a cmim Cf of 4 x 4 um beside
        MB's drain-to-well junction.
      - tia_loop at Cpd 0.5, 1, 2 and 3 pF and replica_loop, every corner (rows phase_margin,
-       replica_phase_margin).
+       replica_phase_margin); tia_step and tia_loop_fs (rows whole_loop_margin,
+       phase_margin_full_scale).
    * - R9
      - Small-signal benches without the dark current put `out` off `in`.
      - medium
@@ -119,17 +124,16 @@ Second review of the plan
      - The reference moved with the signal: a 30 uA pulse moved `ref` by 23 to 38 mV, because
        TIA and replica shared vbp behind its filter and the TIA pair coupled `in` onto it.
      - high
-     - The replica has bias lines of its own: vbp_r (the replica bias stack's output, before
-       the TIA's filter), vbnc_r (a diode of its own) and its load's gate on the reference
-       node; vbnc, which MC's gate-to-drain capacitance pulls, has 10 pF to vss.
+     - The replica had bias lines of its own; vbnc, which MC's gate-to-drain capacitance pulls,
+       has 10 pF to vss. Later (S9): the gate and load lines are shared again, unfiltered and
+       stiff, with about 110 pF on vbp, 20 pF on ref and wl bypassed.
      - project row reference_shift (chain.ref_shift_mv at most 3 mV, every corner).
    * - S5
      - No room for extraction in bandwidth (11.4 MHz at typ) and almost none in
        transimpedance (80.32 dBOhm at tt with bcs passives).
      - high
      - The loop gain was held down by vbp, which MB's gate-to-drain capacitance pulled
-       against its 10 pF filter capacitor. vbp now has 30 pF, and Cf is gone (MB's junction
-       closes the loop). Rf 60 squares.
+       against its 10 pF filter capacitor. vbp got 30 pF and, later (S15), no filter at all.
      - tia_ac and tia_loop on the extracted core at every corner; the crossings record.
    * - S6
      - The load left saturation at full scale, slow and hot (load margin -101 mV).
@@ -172,12 +176,184 @@ Review of the plan for the drawn core
      - medium
      - A project row on the fitted model's own bandwidth, model_own_bandwidth (at least
        10 MHz, every corner), and the planted circuit fault aimed at it.
-     - fault vbp_filter_cap (the vbp filter capacitor typed 14.1 um for 141 um): the model
-       refits to about 8 to 9.5 MHz and model_own_bandwidth fails while model_bandwidth still
-       holds.
+     - fault well_level_short (the well-level resistor typed 9.6 squares for 96): the wells rest
+       0.06 V below vdd, the model refits to about 4 MHz and model_own_bandwidth fails while
+       model_bandwidth still holds. It replaced a fault on the vbp filter capacitor when that
+       filter was removed.
    * - P4
      - Magic's netlist keeps every finger as its own instance, which doubles each run.
      - medium
      - layout/extracted.py folds each device's fingers into one instance with ng and summed
        junction areas.
      - tests/test_extracted.py; CI's wall time.
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+Cases found by running the whole circuit beyond its rows, on the extracted core of 009b850.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case
+     - severity
+     - fix
+     - test or run
+   * - S7
+     - The loop was measured without its compensation and the feedback had no capacitor:
+       MB's drain-to-well junction compensated the loop, and the break at fb left it closed
+       (71.9 degrees at the break against a 5.5 % overshoot of a 1 uA step).
+     - medium
+     - A cmim Cf (4 x 4 um) between fb and `in`; the whole loop judged from the overshoot of
+       1 uA steps at 3 and 32 uA, converted to the margin of a two-pole loop that overshoots
+       as much, and the break at fb judged at full scale too.
+     - project rows whole_loop_margin (tia_step) and phase_margin_full_scale (tia_loop_fs),
+       at least 45 degrees at 0.5, 1, 2 and 3 pF, every corner; tests/test_meas.py checks the
+       conversion on known second-order steps and loops.
+   * - S9
+     - Noise below 1 MHz: 5.95 pA/rtHz at 100 kHz and 36 at 10 kHz at `out`, from the 1 MOhm
+       filter resistors, the DAC's reference and the vbp replica stack; read against ref, 7.0
+       at 1 MHz and 18.7 at 10 MHz (Q3).
+     - high
+     - Gate and load lines shared by the TIA and its replica (the bias cell's noise common to
+       out and ref), a 1:2 replica, MA at 0.2 um, 20 pF on ref, the DAC reference filtered,
+       the gate line's MOS capacitors at L = 2 um.
+     - project row noise_band (tia_noise.in_band_pa at most 5 pA/rtHz from 100 kHz to 10 MHz,
+       out - ref, every corner); row noise on out - ref; fault replica_load_gate.
+   * - S10
+     - Pulse memory through vbp: a 30 uA step pulled vbp through MB's gate-to-drain overlap
+       against 1 MOhm, and out carried 3 % of the step for 30 us (7.0 / 8.5 / 5.4 mV 1 us after
+       a 40 us pulse).
+     - high
+     - vbp unfiltered on the bias stack, so it recovers within about 0.3 us.
+     - project row pulse_memory (tia_pulse.memory_mv at most 2.5 mV, every corner).
+   * - S13
+     - The comparator stayed on `out` after calibration (216 fF), and at slow full scale its
+       switch opened by itself and later dumped its charge.
+     - medium
+     - The sampling switch on out opens while en is low (6.6 fF on out). The one on ref stays
+       closed: opened, its stale capacitor put ref 12 mV off at the first strobe and the chain
+       ended 4 codes wrong.
+     - comparator bench figure cin_off_ff; tia_ac and the chain's pulse at every corner.
+   * - S15
+     - The bandwidth was set by damping, not by current: MB's gate-to-drain overlap against
+       vbp's filter lowered the output resistance, and the pedestal sat in triode at fast.
+     - medium
+     - vbp unfiltered and stiff, the wells' level 50 mV higher (96 squares), the TIA at 0.75
+       of its current, Rf 56 squares: 20.10 MHz at worst, 80.81 dBOhm, 346 uA at typ.
+     - project rows transimpedance_kept (80.5 dBOhm), bandwidth_kept (16.8 MHz) and
+       supply_current_kept (413 uA); stretch row bandwidth_stretch; ``make crossings``.
+   * - S8
+     - The input wells forward-biased at power-up (0.82 V at slow for about 2 us).
+     - high
+     - Not yet built: the next step clamps `in` and `in_r` from the supply's first rise.
+     - listed in signoff/pending (powerup-forward-bias).
+   * - S11
+     - Supply rejection of out - ref falls near 18 MHz, and the photodiode's own path from a
+       cathode on vdd is cancelled for 2 pF only (Q4).
+     - medium
+     - Not yet built: the replica's supply response matched to the TIA's.
+     - listed in signoff/pending (supply-rejection).
+   * - S12
+     - Overload: a 100 uA pulse moves ref by up to 6.2 mV and out needs 0.6 us to come back.
+     - medium
+     - Not yet built.
+     - listed in signoff/pending (overload).
+   * - S14
+     - The logic's clock runs on after done (about 11.6 uA).
+     - medium
+     - Not yet built: a clock gate reaching only the reset synchroniser outside the search.
+     - listed in signoff/pending (clock-gate).
+   * - S16
+     - The model is true only where it was fitted.
+     - medium
+     - Not yet built: a model of the circuit's own equations.
+     - listed in signoff/pending (model-equations).
+
+Review of the plan for the gate lines, the edges and the modes
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case
+     - severity
+     - fix
+     - test or run
+   * - Q3
+     - The output a user reads had no noise row, and the replica sat on the bias stack's own
+       node and on ibias.
+     - high
+     - The noise rows are taken on out - ref; the replica shares the TIA's lines (S9).
+     - rows noise and noise_band; fault replica_load_gate (the replica's load gate on ibias
+       again: 6.8 / 5.7 / 7.7 pA/rtHz, caught at every corner).
+   * - Q5
+     - 20 MHz sized before its judge existed, on a margin read at the break only.
+     - medium
+     - The whole-loop and noise benches came first and the sizing followed; the bar is 45
+       degrees on the whole loop at rest and at full scale.
+     - row whole_loop_margin: 53.0 degrees at worst with the 20 MHz core (the aim of 55 is
+       missed, recorded in doc/design-notes.md).
+   * - Q1, Q2, Q4
+     - A search wholly in high gain leaves the stack's range; power-down with a clock gated by
+       done alone; supply rejection for 2 pF only.
+     - medium
+     - Not yet built (the modes and the supply rejection follow).
+     - listed in signoff/pending.
+
+Review of the gate lines' change
+--------------------------------
+
+One reviewer with no part in the change, by reading it against the specification and by runs
+on a copy (start-up and power-up with the DAC reference saved, noise at the crossings with
+mismatch draws, the chain at five corners, the reference shift at slow and hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The DAC reference's filter was not bypassed at slow (a lone nMOS at mid-supply): a
+       power-up calibration at the earliest rst_n rise ended at code 46 where the chain finds
+       30, 40 mV off once the filter settled.
+     - high
+     - A bypass of both halves and 5 uA into 32 diode copies, so the filter charges within
+       the start-up time.
+     - startup watches vbn_dac (row startup, 4.9 to 5.7 us); ``make powerup`` ends at the
+       chain's codes at every corner and crossing.
+   * - V2
+     - The noise band had 1 to 2 % of margin, 5.02 pA/rtHz at ff, 1.0 V, 85 C in two mismatch
+       draws.
+     - medium
+     - The gate line's capacitors at L = 2 um (their channel noise was 1.85 pA at 10 MHz).
+       With the 20 MHz core the band is 4.78 pA at fast and 4.81 at ff, 1.0 V, 85 C, still
+       thin; mismatch draws of the noise are not run in CI.
+     - row noise_band; ``make crossings``.
+   * - V3
+     - The sampling capacitor on out is stale at the first strobe after power-up (5.5 mV at
+       the MSB strobe at slow).
+     - low
+     - None: the error reaches only a decision within two LSB of the MSB's boundary, which
+       leaves the code at most two LSB (5 mV at out) off, inside the 20 mV row.
+     - ``make powerup`` (errors under 2.5 mV at every corner and crossing).
+   * - V4
+     - `in` stays forward-biased longer at power-up (2.4 us above 0.35 V at slow), vbp
+       carrying more capacitance.
+     - low
+     - Part of S8, not yet built.
+     - listed in signoff/pending (powerup-forward-bias).
+   * - V5
+     - Comments and fault patches out of date (the wells' level, patches that no longer
+       applied, the datasheet's filtered vbp, the noise stretch row missed but not stated).
+     - low
+     - Corrected: comments, regenerated patches, the datasheet and this table.
+     - the planted faults caught in the sign-off run; the datasheet's tables.

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "meas"))
 from dac_sweep import read_sweep  # noqa: E402
-from poplar_meas import find_plot, read_raw  # noqa: E402
+from poplar_meas import find_plot, integrated_noise, read_raw, window_mean  # noqa: E402
 
 CORNERS = ["typ", "slow", "fast"]
 STYLE = {"typ": "k-", "slow": "b--", "fast": "r-."}
@@ -42,13 +42,36 @@ def noise(run):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         plot = find_plot(read_raw(os.path.join(run, "spec/tia_noise", corner, "noise.raw")), "Noise Spectral")
-        axes.loglog(plot.scale.real, 1e12 * plot["inoise_spectrum"].real, STYLE[corner], label=corner)
-    axes.set(xlabel="frequency (Hz)", ylabel="input noise (pA/rtHz)")
+        f, density = plot.scale.real, plot["inoise_spectrum"].real
+        rms = integrated_noise(f, density, 10e3, 10e6)
+        axes.loglog(f, 1e12 * density, STYLE[corner], label=f"{corner}, {1e9 * rms:.1f} nA rms 10 kHz-10 MHz")
+    axes.axhline(5, color="grey", lw=0.5)
+    axes.axvspan(100e3, 10e6, color="grey", alpha=0.08)
+    axes.set(xlabel="frequency (Hz)", ylabel="input noise of out - ref (pA/rtHz)", xlim=(1e3, 30e6))
     axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
-    axes.yaxis.set_minor_formatter(matplotlib.ticker.ScalarFormatter())
     axes.grid(True, which="both", lw=0.3)
-    axes.legend()
+    axes.legend(fontsize=8)
     save(figure, "noise.png")
+
+
+def pulse(run):
+    figure, (whole, tail) = plt.subplots(1, 2, figsize=(7.5, 3.4))
+    for corner in CORNERS:
+        plot = find_plot(read_raw(os.path.join(run, "spec/tia_pulse", corner, "pulse.raw")), "Transient")
+        t, out = plot.scale.real, plot["v(out)"].real
+        before = window_mean(t, out, 1.5e-6, 2e-6)
+        whole.plot(1e6 * t, out, STYLE[corner], label=corner)
+        after = t >= 41.5e-6
+        tail.plot(1e6 * (t[after] - 42.005e-6), 1e3 * (out[after] - before), STYLE[corner], label=corner)
+    whole.set(xlabel="time (us)", ylabel="out (V)")
+    tail.set(xlabel="time after the pulse (us)", ylabel="out - level before (mV)", ylim=(-10, 10), xlim=(-0.5, 8))
+    for level in (-2.5, 2.5):
+        tail.axhline(level, color="grey", lw=0.5)
+    tail.axvline(1, color="grey", lw=0.5)
+    for axes in (whole, tail):
+        axes.grid(True, lw=0.3)
+    whole.legend(fontsize=8)
+    save(figure, "pulse.png")
 
 
 def calibration(run):
@@ -88,6 +111,7 @@ def main():
     args = parser.parse_args()
     transimpedance(args.run)
     noise(args.run)
+    pulse(args.run)
     calibration(args.run)
     dac(args.records)
 

@@ -60,6 +60,76 @@ on vbnc too, so the well level moved: the rest forward bias rose from 0.202 to 0
 the cancelling code fell from 27 to 22. Left as it was: the transimpedance over the last 2 uA of
 the range is 14.7 kOhm there, against 15.5 kOhm over the whole range, and two project rows hold it.
 
+## Gate and load lines
+
+Figures in this section are from `signoff sim signoff/poplar.toml BENCH --samples 0`, on the
+extracted core unless a note says schematic.
+
+**The figures that judge the gate lines, before the change.** On 009b850's circuit the new benches
+gave (typ / slow / fast): noise of out - ref 7.05 / 6.76 / 7.54 pA/rtHz at 1 MHz and at most 18.7 /
+18.8 / 19.5 from 100 kHz to 10 MHz (43 to 45 at 10 kHz); out 6.96 / 8.51 / 5.40 mV from its level
+1 us after a 40 us full-scale pulse; the whole loop's margin from 1 uA steps at least 56.2 / 56.3 /
+56.8 degrees (at full scale, 0.5 pF); the loop broken at fb at full scale 59.7 / 58.9 / 60.7
+degrees (0.5 pF).
+
+**Noise of out - ref was the bias cell's.** Read against ref, the noise at 1 MHz was 7.0 pA/rtHz,
+not the 2.0 that out alone gives. The five largest contributors were the replica bias stack (xmab,
+xmbb), its current sink and the reference mirror (xmn3, xmn2, xmn0): the replica's pair sat on
+vbp_r, the stack's own node, unfiltered, and its load on the bare ibias node, while the TIA had
+filtered lines. Fix: one gate line and one load line for both, so that the bias cell's noise is
+common to out and ref. A first run gave 3.7 pA at 1 MHz and 8.3 at 10 MHz, and the pulse memory
+fell to 0.5 mV, because the gate line now has the stack's 3 kOhm behind it instead of 1 MOhm.
+
+**The replica's own noise.** What was left was the 1:4 replica's pair, load and Rf, twice the TIA's
+own at ref (the replica's Rf_r is four times Rf, and a quarter-size pair has twice the noise
+voltage). Fix: a 1:2 replica, paid for by running the TIA at 0.75 of its current (60 fingers in
+place of 80), which left its bandwidth almost unchanged. MA's flicker then set the floor at 100 kHz
+(5.1 pA at slow); MA at L = 0.2 um in place of 0.13 halved it (3.7 pA). MA at 0.3 um was worse
+again at 10 MHz, its gate-to-body capacitance costing more than its lower channel conductance saves.
+
+**A filter on ref that worked for another reason.** An RC (5 kOhm, 10 pF to vdd) on ref cut the
+noise at 10 MHz from 8.3 to 4.4 pA (schematic) but raised it at 1 MHz, where the cancellation needs
+ref to follow the replica. With the resistor shorted the noise at 10 MHz stayed low: it was the
+capacitor, loading the replica's output and slowing its loop, that kept the replica's own noise off
+ref. Fix: 20 pF of cmim from ref to vdd and no resistor; the replica's margin rose to 60 to 63
+degrees.
+
+**The shared gate line carried the TIA's pulse to ref.** With one gate line, MB's gate-to-drain
+overlap kicks vbp with every swing of out, and ref follows vbp about six times over: a 30 uA pulse
+moved ref by 7.0 / 9.0 / 5.8 mV with 30 pF on vbp. Tried: 96 pF of thin-oxide nMOS from vbp to vss
+(the operating point moved at fast: each 500 um2 leaks 0.49 uA at 1.04 V and 85 C, 7.9 uA in all
+against the 13 uA that sets vbp, and vf fell to 0.12 V); MB at half width (the kick fell, but MB's
+flicker put 5.6 pA at 100 kHz at fast); the bias stack at three times its current (ref still moved
+3.9 mV and the noise at 10 MHz rose, vbp being less filtered). Fix: 32 pMOS from vbp to vdd in
+inversion (0.3 to 0.45 V across them, about 80 pF, 14 nA of leakage at fast), 20 pF on ref and
+the wells' level wl bypassed to vdd (the stack's gate-to-body capacitance kicked it by 0.55 mV).
+ref now moves 1.4 to 2.0 mV.
+
+**Channel noise of the MOS capacitors.** The pMOS capacitors, first drawn at L = 10 um, added
+0.33 pA/rtHz each at 10 MHz (1.85 pA in all at fast), the thermal noise of their inverted
+channels' resistance. Fix: the same area at L = 2 um; the noise band at fast fell from 4.94 to
+4.78 pA.
+
+**The DAC reference's filter at start-up.** The DAC reference vbn_dac was filtered (1 MOhm, 15 pF)
+to keep its mirror's noise off `in` (2.65 pA/rtHz at 100 kHz at code 28). An independent review
+found its bypass, a lone nMOS, nearly off at slow with vbn_dac near mid-supply: `make powerup`'s
+bench at slow with rst_n at its earliest rise ended at code 46 where the chain finds 30, 40 mV off
+once the filter had settled (the record read the error too early to see it). The start-up bench,
+once it watched vbn_dac, showed a second cause at every corner: 1.25 uA charging 15 pF settled in
+20 us. Fix: a bypass of both halves (10 um each) and 5 uA into 32 diode copies in place of 1.25 uA
+into 8, which keeps each copy's current and so the LSB; start-up is 4.9 / 5.7 / 5.1 us with
+vbn_dac watched, and the power-up run ends at the chain's codes at every corner and crossing.
+
+**The schematic's bandwidth reads high.** The drawn core's schematic holds kit devices only, so it
+has no n-well junction capacitance; the extracted core adds 0.715 pF (22 wells). The core at 60
+squares read 19.3 MHz at typ as a schematic and 17.8 MHz extracted.
+
+**The stretch bandwidth.** Attempts on the extracted core (worst of typ / slow / fast): Rf 60
+squares and a 6 um Cf, 18.70 MHz (the sign-off run of 992897e on the dev tree); Rf 56 squares,
+19.40 MHz; a 4 um Cf, 19.39 MHz; both, 20.10 / 20.42 / 20.61 MHz, kept. The costs: 80.81 dBOhm at
+fast (0.3 dB over transimpedance_kept), 53.0 degrees on the whole loop at slow with 0.5 pF (the
+aim was 55), and the noise band 4.78 pA at fast.
+
 ## Layout of the core
 
 **Pins past the end of their metal.** The first drawn core had four Pin.f_M3 errors in the kit's
@@ -153,6 +223,14 @@ integration phase. Fix: input pair 16/0.5 (8 um^2 a side), a low-current tail, c
 5/0.5. The same 12 seeds then gave sigma about 2.6 mV (under the 3 mV budget, on few samples).
 Decision time at slow rose from 4.3 to 6.3 ns. The whole circuit's mismatch run (cal_error_mismatch,
 20 samples at slow) includes the comparator's offset.
+
+**Both inputs opened while en is low.** The comparator's switches stayed closed on out after
+calibration, hanging its 0.22 pF sampling capacitor on out. Opening both switches while en is low
+left the capacitors stale, and switching the one on ref back as en rose left ref 12 mV off at the
+first strobe 50 ns later: the chain ended at code 32 where it finds 28 (8.75 mV). Fix: only the
+switch on out follows en (6.6 fF on out while en is low, 252 fF before); the one on ref keeps its
+ungated phase. Giving each side its own phase first raised the kickback from 1.68 to 2.40 mV, the
+inherited drivers switching too early on half their load; they were resized for one side (1.55 mV).
 
 ## Logic
 
