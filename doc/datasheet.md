@@ -2,19 +2,22 @@
 
 poplar-sense is a self-calibrating photodiode transimpedance front end on IHP SG13G2 for the
 optical-sensing port of a low-power microcontroller. It gives at least 80 dBOhm over more than
-16 MHz from one supply of 1.0 to 1.32 V, and at every power-up it nulls the photodiode's dark
+20 MHz from one supply of 1.0 to 1.32 V, and at every power-up it nulls the photodiode's dark
 current and its own offset against a replica, so that the output rests on the reference level.
 
 The input stage is a body-driven composite cascode, the technique of "Performance Evaluation of
 Gate-Driven and Body-Driven MOS-Based Transimpedance Amplifiers" (section 4.4). The photodiode
 drives the n-wells of the input pMOS pair MA and MB, whose gates carry only bias. A rise of the
 wells raises the pair's threshold, its current falls and `out` falls, and an rppd feedback resistor
-Rf of 60 squares closes the shunt loop. A 1:4 replica of the stage, with its input open, gives the
-reference level `ref`. A 6-bit current DAC with a fixed opposing pedestal sinks or sources up to a
+Rf of 56 squares with a 24 fF cmim beside it closes the shunt loop. A 1:2 replica of the stage,
+with its input open, gives the reference level `ref`. `out` is read against `ref`: the TIA and the
+replica share one gate line and one load line, so the bias cell's noise is common to both and
+cancels in `out - ref`. A 6-bit current DAC with a fixed opposing pedestal sinks or sources up to a
 few microamperes at the input, a StrongARM comparator compares `out` with `ref`, and a
 successive-approximation search sets the DAC's code from reset. A cascoded mirror of one 10 uA
-reference current biases every block. The wells sit Vf (about 0.2 V) below vdd, held by a
-diode-connected replica of the pair in the bias cell.
+reference current biases every block. The wells sit Vf (about 0.21 V) below vdd, held by a
+diode-connected replica of the pair in the bias cell, whose node is the shared gate line (about
+110 pF on it, so that MB's gate-to-drain overlap kicks it little and it recovers within 0.3 us).
 
 ## Signal interface
 
@@ -24,7 +27,7 @@ diode-connected replica of the pair in the bias cell.
 | vss | ground | | substrate |
 | in | analog input | vdd | photodiode anode; photocurrent and dark current flow into `in`, which rests at vdd - Vf |
 | out | analog output | vdd | rests on `ref` after calibration and falls by the transimpedance times the photocurrent |
-| ref | analog output | vdd | the replica's output, the zero-signal level |
+| ref | analog output | vdd | the replica's output, the zero-signal level, with 20 pF to vdd inside; read `out` against it |
 | ibias | bias input | vdd | 10 uA flowing into the pin |
 | clk | digital input | vdd | 10 MHz |
 | rst_n | digital input | vdd | low holds the search at code 0 and bypasses the bias filters; its rise starts calibration |
@@ -50,8 +53,8 @@ operation.
 ## Power-up and calibration
 
 rst_n must be held low while the supply comes up, and may rise 10 us after vdd reaches 90 % of its
-value. While rst_n is low, kit-MOS switches short the 1 MOhm resistors of the vbp and vbn filters,
-so the bias lines settle within 1.1 to 5.9 us over the corners (startup). Calibration before the
+value. While rst_n is low, kit-MOS switches short the 1 MOhm resistors of the vbn and DAC reference
+filters, so the bias lines settle within 4.9 to 5.7 us over the corners (startup). Calibration before the
 earliest rst_n rise is not promised.
 
 At the rise of rst_n the search runs on the clock behind a two-flop synchroniser, one bit at a
@@ -60,7 +63,7 @@ the next one, and the logic takes `cmp` at the falling edge after. done rises 1.
 A dark current beyond the DAC's range ends at code 0 or 63 with done high. The record of `make
 powerup` (doc/powerup.md) ramps the supply in 1 us and in 100 us with rst_n at its earliest rise:
 at every corner the search ends at the code of the whole-circuit run and the residual error is
-under 2 mV.
+under 2.5 mV.
 
 ## Electrical characteristics
 
@@ -72,37 +75,39 @@ and fast (ff, 1.32 V, 85 C, passives bcs). Least and greatest are over those cor
 the mismatch samples or photodiode capacitances where a row has them); the margin is that of the
 worst extracted value against the limit.
 
-| parameter | limit | least | typ | greatest | schematic, worst | margin |
-|---|---|---|---|---|---|---|
-| transimpedance at 100 kHz (dBOhm) | >= 80 | 81.26 | 82.32 | 83.45 | 81.15 | 1.26 dB |
-| bandwidth, -3 dB (MHz) | >= 10 | 16.77 | 17.44 | 19.81 | 18.26 | 68 % |
-| bandwidth, stretch (MHz) | >= 20 | 16.77 | 17.44 | 19.81 | 18.26 | missed |
-| TIA loop phase margin, Cpd 0.5 to 3 pF (deg) | >= 45 | 65.7 | 75.4 (2 pF) | 82.2 | 67.7 | 20.7 deg |
-| replica loop phase margin (deg) | >= 45 | 55.8 | 62.9 | 67.3 | 56.7 | 10.8 deg |
-| input noise current at 1 MHz (pA/rtHz) | <= 5 (3 stretch) | 1.85 | 2.01 | 2.21 | 2.20 | 56 % |
-| forward bias of any body-driven junction, full scale (V) | <= 0.35 | 0.200 | 0.205 | 0.218 | 0.219 | 0.13 V |
-| DAC net sink at code 0 (uA) | <= -2 | -2.75 | -2.56 | -2.50 | | 0.50 uA |
-| DAC net sink at code 63 (uA) | >= 6 | 8.84 | 9.81 | 10.44 | | 2.84 uA |
-| whole circuit, 30 uA step / 30 uA (kOhm) | >= 10 | 12.06 | 13.44 | 15.10 | 11.89 | 21 % |
-| calibration error with 3 uA dark current (mV) | <= 20 | 0.44 | 1.57 | 1.57 | 2.55 | 18.4 mV |
-| calibration error, 20 mismatch samples, slow, -40 and 85 C (mV) | <= 20 | 0.08 | | 5.93 | | 14.1 mV |
-| calibration time (us) | <= 2 | 1.42 | 1.42 | 1.42 | 1.42 | 0.58 us |
-| supply current after calibration, 1.2 V, typ (uA) | <= 500 | | 413 + 15 | | 413 + 15 | 72 uA |
-| start-up settling (us) | <= 10 | 1.07 | 1.36 | 5.79 | 5.94 | 4.2 us |
-| offset before calibration (mV, reported only) | | 68.8 | 75.3 | 84.9 | 84.9 | |
-| shift of ref under a 30 uA pulse (mV, project row) | <= 3 | 0.91 | 1.08 | 1.37 | 1.91 | 1.63 mV |
+| parameter | limit | least | typ | greatest | margin |
+|---|---|---|---|---|---|
+| transimpedance at 100 kHz (dBOhm) | >= 80 | 80.81 | 81.76 | 82.69 | 0.81 dB |
+| bandwidth, -3 dB (MHz) | >= 10 (20 stretch) | 20.10 | 20.10 | 20.69 | 101 % |
+| TIA loop phase margin at fb, Cpd 0.5 to 3 pF (deg) | >= 45 | 62.1 | 67.4 (2 pF) | 71.7 | 17.1 deg |
+| the same at full scale (deg) | >= 45 | 54.6 | 60.2 (2 pF) | 62.9 | 9.6 deg |
+| whole loop's margin from 1 uA steps at 3 and 32 uA, Cpd 0.5 to 3 pF (deg) | >= 45 | 53.0 | 58.0 (2 pF) | 60.6 | 8.0 deg |
+| replica loop phase margin (deg) | >= 45 | 61.3 | 63.5 | 64.2 | 16.3 deg |
+| input noise of out - ref at 1 MHz (pA/rtHz) | <= 5 (3 stretch) | 2.94 | 3.42 | 3.80 | 24 % |
+| input noise of out - ref, largest from 100 kHz to 10 MHz (pA/rtHz) | <= 5 | 3.87 | 4.38 | 4.78 | 4 % |
+| out 1 us after a 40 us, 30 uA pulse, from its level before (mV) | <= 2.5 | 0.53 | 0.59 | 0.61 | 1.89 mV |
+| forward bias of any body-driven junction, full scale (V) | <= 0.35 | 0.248 | 0.255 | 0.271 | 0.079 V |
+| DAC net sink at code 0 (uA) | <= -2 | -2.74 | -2.56 | -2.50 | 0.50 uA |
+| DAC net sink at code 63 (uA) | >= 6 | 8.78 | 9.57 | 9.63 | 2.78 uA |
+| whole circuit, 30 uA step / 30 uA (kOhm) | >= 10 | 11.19 | 12.39 | 13.79 | 12 % |
+| calibration error with 3 uA dark current (mV) | <= 20 | 0.18 | 0.36 | 1.20 | 18.8 mV |
+| calibration error, 20 mismatch samples, slow, -40 and 85 C (mV) | <= 20 | 0.32 | | 6.51 | 13.5 mV |
+| calibration time (us) | <= 2 | 1.42 | 1.42 | 1.42 | 0.58 us |
+| supply current after calibration, 1.2 V, typ (uA) | <= 500 | | 351 + 15 | | 134 uA |
+| start-up settling (us) | <= 10 | 4.91 | 4.91 | 5.74 | 4.3 us |
+| offset before calibration (mV, reported only) | | 63.3 | 68.3 | 75.3 | |
+| shift of ref under a 30 uA pulse (mV) | <= 3 | 1.42 | 1.66 | 2.04 | 0.96 mV |
 
-The supply current is the analog blocks' 413 uA at typ from the whole-circuit run (the clock and
-reset buffers on a supply of their own) plus the logic's 15 uA from the flow's power report at the
-typical corner (18.2 uW at 1.2 V with OpenSTA's default activity of 0.1 transitions a clock on each
-input). The logic's clock runs on after done, and its 20 flip-flops' clock pins and the clock tree
-draw most of that. The mismatch rows of the project hold the forward bias (0.243 V worst) and the
-whole circuit's transimpedance (12.0 kOhm worst) in every sample at slow and at fast.
+Every figure in this table is extracted (the mixed deck above). The supply current is the analog
+blocks' 351 uA at typ from the whole-circuit run (the clock and reset buffers on a supply of their
+own; the bench's 3 uA of dark current and 10 uA of ibias flow through the supply pin too) plus the
+logic's 15 uA from the flow's power report (18.2 uW at 1.2 V with OpenSTA's default activity of
+0.1 transitions a clock on each input, at the flow's corner; the clock runs on after done). The
+mismatch rows of the project hold the forward bias (0.261 V worst) and the whole circuit's
+transimpedance (11.2 kOhm worst) in every sample at slow and at fast.
 
-Run: `.ci/run` on a clean clone of commit 0c02a56, 2026-12-24 (the README's results). The
-crossings (slow and hot, fast and cold, fast at 1.0 V, passives against transistors) are recorded
-in doc/crossings.md: every row holds there too, the bandwidth at least 16.4 MHz and the
-transimpedance at least 81.1 dBOhm.
+Run: `.ci/run` on a clean clone of commit c9b00dc, 2026-12-24 (the README's results). The crossings (slow and hot, fast and cold, fast at 1.0 V, passives against
+transistors) are recorded in doc/crossings.md.
 
 ### Transimpedance against frequency
 
@@ -114,9 +119,18 @@ transimpedance at least 81.1 dBOhm.
 
 ![input noise](noise.png)
 
-Input-referred noise current density from .noise (tia_noise, extracted core, CI run). ngspice's
-devices are silent in transient, so this is the noise of the circuit at rest with the comparator
-idle.
+Input-referred noise current density of `out - ref` from .noise, 1 kHz to 30 MHz (tia_noise,
+extracted core, CI run), with its rms over 10 kHz to 10 MHz in the legend; the band of the row is
+shaded. ngspice's devices are silent in transient, so this is the noise of the circuit at rest with
+the comparator idle. Read against `out` alone, the noise at 100 kHz is about twice as high (9.1
+pA/rtHz at typ), since the bias lines' noise then no longer cancels.
+
+### A full-scale pulse
+
+![pulse](pulse.png)
+
+A 30 uA pulse of 40 us on 3 uA of dark current (tia_pulse, extracted core, CI run): the whole run,
+and `out` against its level before the pulse after its end, with the 2.5 mV row at 1 us.
 
 ### Calibration and a full-scale step
 
@@ -137,8 +151,8 @@ to 209 nA over the corners, the largest DNL 0.043 LSB and INL 0.023 LSB.
 
 ![core](core_layout.png)
 
-TIA and replica, 256.8 x 67.5 um: the pMOS units in rows of twelve wells (main units, the
-replica's two among them, dummies at the ends), the nMOS loads below, Rf and Rf_r beside each other
+TIA and replica, 277.9 x 63.5 um: the pMOS units in rows of eleven wells (six main units, the
+replica's three among them, dummies at the ends), the nMOS loads below, Rf and Rf_r beside each other
 on the right with the replica's capacitors above them. The kit's DRC finds no error and LVS
 matches the schematic (signoff/core.toml).
 
@@ -163,17 +177,17 @@ fixture. Fitted at each corner in the same CI run (the model bench's log, extrac
 
 | parameter | typ | slow | fast |
 |---|---|---|---|
-| zt at 100 kHz (kOhm) | 13.03 | 14.86 | 11.52 |
-| f0 (MHz) | 18.12 | 18.23 | 19.29 |
-| q | 0.685 | 0.775 | 0.629 |
-| inoise at 1 MHz (pA/rtHz) | 2.01 | 1.85 | 2.21 |
-| vos (mV) | -0.94 | -0.25 | -3.12 |
-| vrep (mV) | 187.4 | 195.0 | 184.0 |
-| ipedestal (uA) | 2.565 | 2.497 | 2.748 |
-| ilsb (nA) | 196.4 | 180.0 | 209.3 |
-| model bandwidth (MHz) | 17.46 | 19.76 | 16.85 |
-| transistors' bandwidth (MHz) | 17.44 | 19.81 | 16.77 |
-| bandwidth error (%, at most 10) | 0.13 | 0.27 | 0.46 |
+| zt at 100 kHz (kOhm) | 12.20 | 13.59 | 10.94 |
+| f0 (MHz) | 18.05 | 17.89 | 19.10 |
+| q | 0.800 | 0.825 | 0.774 |
+| inoise at 1 MHz, out alone (pA/rtHz) | 2.62 | 2.32 | 2.91 |
+| vos (mV) | 0.45 | 0.22 | 0.78 |
+| vrep (mV) | 207.9 | 217.2 | 206.8 |
+| ipedestal (uA) | 2.562 | 2.496 | 2.744 |
+| ilsb (nA) | 192.6 | 179.0 | 196.5 |
+| model bandwidth (MHz) | 20.05 | 20.33 | 20.66 |
+| transistors' bandwidth (MHz) | 20.10 | 20.42 | 20.69 |
+| bandwidth error (%, at most 10) | 0.23 | 0.44 | 0.16 |
 
 The model carries no supply current, no clipping of `out` and one transimpedance for every
 photodiode capacitance, since its poles are fitted with 2 pF.
