@@ -118,12 +118,16 @@ The cases still open, listed in signoff/pending, are the wells' forward bias at 
 rejection, overload, the logic's clock after done, the model away from its fit point and the modes
 (doc/design_review.rst).
 
-Records outside CI, on the same design, each written by `design/record.py` with its commit:
-`doc/crossings.md` (`make crossings`: each block's shortest bench at the crossings) and
-`doc/powerup.md` (`make powerup`: calibration after 1 us and 100 us supply ramps, rst_n 10 us
-after the supply reaches 90 %). `doc/schematic.md` (`make schematic`), `doc/linearity.md` (`make
-linearity`) and `doc/calibration.md` (`make calibration`) were written on the design before the
-gate lines were rebuilt and are not rerun here.
+Records outside CI, on the same design, each written by `design/record.py` at commit 466402f:
+`doc/crossings.md` (`make crossings`: each block's shortest bench at the seven crossings, 84 runs,
+no row missed; at worst 80.52 dBOhm (ss with bcs passives), 18.7 MHz (ss, 1.0 V, 85 C), a whole
+loop's margin of 51.8 degrees (ff with wcs passives, 0.5 pF) and a noise band of 4.92 pA/rtHz (tt
+with bcs passives), so the 20 MHz stretch holds at the three corners only), `doc/powerup.md` (`make
+powerup`: calibration after 1 us and 100 us supply ramps, rst_n 10 us after the supply reaches
+90 %, the chain's codes and at most 2.04 mV of error) and `doc/linearity.md` (`make linearity`:
+the DAC at every code). `doc/schematic.md` (`make schematic`) and `doc/calibration.md` (`make
+calibration`) were written on the design before the gate lines were rebuilt and are not rerun
+here.
 
 ![drawn core](doc/core_layout.png)
 

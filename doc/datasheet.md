@@ -107,7 +107,8 @@ mismatch rows of the project hold the forward bias (0.261 V worst) and the whole
 transimpedance (11.2 kOhm worst) in every sample at slow and at fast.
 
 Run: `.ci/run` on a clean clone of commit c9b00dc, 2026-12-24 (the README's results). The crossings (slow and hot, fast and cold, fast at 1.0 V, passives against
-transistors) are recorded in doc/crossings.md.
+transistors) are recorded in doc/crossings.md: every row holds there, with at least 80.52 dBOhm,
+18.7 MHz, 51.8 degrees on the whole loop and at most 4.92 pA/rtHz in the noise band.
 
 ### Transimpedance against frequency
 
@@ -144,8 +145,8 @@ from 3 to 3.5 us.
 
 ![dac](dac.png)
 
-Net current sunk from `in` at every code (dac_sweep, schematic, doc/linearity.md). The LSB is 180
-to 209 nA over the corners, the largest DNL 0.043 LSB and INL 0.023 LSB.
+Net current sunk from `in` at every code (dac_sweep, schematic, doc/linearity.md). The LSB is 179
+to 196 nA over the corners, the largest DNL 0.043 LSB and INL 0.023 LSB.
 
 ### Drawn core
 

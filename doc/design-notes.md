@@ -128,7 +128,10 @@ squares read 19.3 MHz at typ as a schematic and 17.8 MHz extracted.
 squares and a 6 um Cf, 18.70 MHz (the sign-off run of 992897e on the dev tree); Rf 56 squares,
 19.40 MHz; a 4 um Cf, 19.39 MHz; both, 20.10 / 20.42 / 20.61 MHz, kept. The costs: 80.81 dBOhm at
 fast (0.3 dB over transimpedance_kept), 53.0 degrees on the whole loop at slow with 0.5 pF (the
-aim was 55), and the noise band 4.78 pA at fast.
+aim was 55), and the noise band 4.78 pA at fast. At the crossings (`make crossings`, 466402f) the
+stretch is missed at ss, 1.0 V, 85 C (18.7 MHz) and at tt with bcs passives (19.6 MHz), the
+transimpedance falls to 80.52 dBOhm at ss with bcs passives and the whole loop's margin to 51.8
+degrees at ff with wcs passives; every row still holds there.
 
 ## Layout of the core
 
