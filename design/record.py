@@ -15,7 +15,7 @@ PLANS = {
     "powerup": [("powerup", corner, f"tramp={ramp}") for corner in ["typ", "slow", "fast"]
                 for ramp in ["1u", "100u"]],
     "linearity": [("dac_sweep", corner, None) for corner in ["typ", "slow", "fast"]],
-    "calibration": [("search_model", "typ", f"start={start}u step=40n cases=64")
+    "calibration": [("model", "typ", f"search_start={start}u search_step=40n search_cases=64")
                     for start in ["-3", "-0.44", "2.12", "4.68", "7.24", "9.8"]],
     "schematic": [(bench, corner, None) for corner in ["typ", "slow", "fast"]
                   for bench in ["tia_ac", "tia_loop", "replica_loop", "tia_noise", "tia_fwd", "startup", "chain"]],
@@ -36,11 +36,11 @@ ABOUT = {
                  "fast at 1.0 V (ff, 85 C, bcs), and passives against transistors (tt with wcs and with bcs, "
                  "ss at 1.0 V and -40 C with bcs, ff at 1.32 V and 85 C with wcs). The core is the extracted "
                  "one except in tia_op, whose device probes need the schematic.",
-    "calibration": "The search in d_cosim against the behavioural model at its typical parameters, over "
-                   "dark currents from -3 uA to 12.6 uA in steps of 40 nA (a fifth of an LSB), 64 "
-                   "calibrations a run. Each calibration must end with done high and its code within one "
-                   "LSB of the code at which the dac meets the dark current, or at the end of the range "
-                   "beyond which that code lies.",
+    "calibration": "The search in d_cosim against the behavioural model, fitted to the transistors at typ "
+                   "in the same run of the model bench, over dark currents from -3 uA to 12.6 uA in steps "
+                   "of 40 nA (a fifth of an LSB), 64 calibrations a run. Each calibration must end with "
+                   "done high and its code within one LSB of the code at which the dac meets the dark "
+                   "current, or at the end of the range beyond which that code lies.",
     "schematic": "The benches of the TIA's rows and the chain at the three corners with the core as its "
                  "schematic (`--schematic`: kit devices only, no wiring or well capacitance), beside the "
                  "extracted figures of the CI run, for the datasheet.",

@@ -8,25 +8,31 @@
 module poplar_model(vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp);
     inout vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp;
     electrical vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp;
-    electrical rest, x1, x2;
-    branch (rest, vdd) sense;
+    electrical well;
 
-    // transimpedance and its pole pair: natural frequency f0, quality factor q
-    parameter real zt = 13e3 from (0:inf);
-    parameter real f0 = 18e6 from (0:inf);
-    parameter real q = 0.7 from (0:inf);
+    // stage: body transconductance from in to out, lagging by tau, and the output's own resistance
+    parameter real gmb = 1e-3 from (0:inf);
+    parameter real tau = 0.3e-9 from [0:inf);
+    parameter real ro = 10e3 from (0:inf);
+    parameter real ibranch = 250e-6 from (0:inf);
+    parameter real vknee = 0.08 from (0:inf);
 
-    // input: vf below vdd, rin at low frequency. Above 1/(2 pi tin) the node is held still, so the
-    // photodiode's capacitance adds no pole of its own: the fitted pair already holds it.
+    // feedback, and the capacitance of each node less the photodiode and the load
+    parameter real rf = 14e3 from (0:inf);
+    parameter real cf = 0.15e-12 from [0:inf);
+    parameter real cin = 1.5e-12 from [0:inf);
+    parameter real co = 0.5e-12 from [0:inf);
+
+    // levels: in and out rest vf below vdd with no net input current, ref sits vrep below vdd
     parameter real vf = 0.2;
-    parameter real rin = 2e3 from (0:inf);
-    parameter real tin = 1e-6 from (0:inf);
-    parameter real inoise = 2e-12 from [0:inf);
-
-    // levels against vdd and ref
     parameter real vrep = 0.2;
-    parameter real vos = 0.0;
-    parameter real rout = 10 from (0:inf);
+    parameter real ioffset = 0.0;
+    parameter real rref = 10 from (0:inf);
+
+    // noise: input current, white with a flicker corner, and the stage's voltage noise at in
+    parameter real inoise = 2e-12 from [0:inf);
+    parameter real icorner = 0.0 from [0:inf);
+    parameter real enoise = 0.0 from [0:inf);
 
     // dac: pedestal from vdd into in, binary sinks from in
     parameter real ipedestal = 2.5e-6;
@@ -38,7 +44,7 @@ module poplar_model(vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp
     parameter real cmp_width = 0.2e-3 from (0:inf);
     parameter real rcmp = 1e3 from (0:inf);
 
-    real supply, inet, code, level_ref, level_out;
+    real supply, rest, vbody, stack, load, code;
 
     analog function real bit_level;
         input vbit, vsupply, width;
@@ -50,12 +56,37 @@ module poplar_model(vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp
 
     analog begin
         supply = max(V(vdd, vss), 1e-3);
+        rest = supply - vf;
 
-        // input node
-        V(sense) <+ -vf;
-        I(in, rest) <+ V(in, rest) / rin + ddt(V(in, rest) * tin / rin);
+        // node in
+        I(in, vdd) <+ ddt(cin * V(in, vdd));
+        I(vdd, in) <+ ioffset;
         I(vdd, in) <+ white_noise(inoise * inoise, "input");
-        inet = I(sense);
+        I(vdd, in) <+ flicker_noise(inoise * inoise * icorner, 1.0, "input_flicker");
+
+        // the wells' swing, seen by the channel after tau (the node between MA and MB)
+        vbody = V(in, vss) - rest;
+        I(well) <+ V(well) - vbody;
+        I(well) <+ ddt(tau * V(well));
+        I(well) <+ white_noise(enoise * enoise, "stage");
+
+        // node out: the stack sources ibranch less gmb times the wells' rise and never sinks; the
+        // load sinks ibranch plus the output conductance, and falls to zero as out reaches vss,
+        // which limits the swing. ibranch must exceed rest / ro.
+        stack = ibranch - gmb * V(well);
+        stack = 0.05 * ibranch * ln(1.0 + limexp(stack / (0.05 * ibranch)));
+        // below vss the load keeps its slope at vss, so that every level has one solution
+        if (V(out, vss) > 0.0)
+            load = (ibranch + (V(out, vss) - rest) / ro) * (1.0 - exp(-V(out, vss) / vknee));
+        else
+            load = (ibranch - rest / ro) * V(out, vss) / vknee;
+        load = load / (1.0 - exp(-rest / vknee));
+        I(vdd, out) <+ stack;
+        I(out, vss) <+ load;
+        I(out, vss) <+ ddt(co * V(out, vss));
+
+        // feedback
+        I(in, out) <+ V(in, out) / rf + ddt(cf * V(in, out));
 
         // dac
         code = bit_level(V(b0, vss), supply, bit_width)
@@ -67,15 +98,8 @@ module poplar_model(vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp
         I(vdd, in) <+ ipedestal;
         I(in, vss) <+ ilsb * code;
 
-        // pole pair: x2 (1 + s / (w0 q) + s^2 / w0^2) = zt inet, x1 = s x2 / w0
-        I(x1) <+ V(x1) - ddt(V(x2)) / (`M_TWO_PI * f0);
-        I(x2) <+ V(x2) + V(x1) / q + ddt(V(x1)) / (`M_TWO_PI * f0) - zt * inet;
-
-        // outputs
-        level_ref = V(vdd, vss) - vrep;
-        level_out = level_ref + vos - V(x2);
-        I(ref, vss) <+ (V(ref, vss) - level_ref) / rout;
-        I(out, vss) <+ (V(out, vss) - level_out) / rout;
+        // reference output
+        I(ref, vss) <+ (V(ref, vss) - (supply - vrep)) / rref;
 
         // comparator
         I(cmp, vss) <+ (V(cmp, vss) - supply * 0.5 * (1.0 + tanh((V(out, ref) - cmp_offset) / cmp_width))) / rcmp;

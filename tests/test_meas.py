@@ -249,20 +249,6 @@ def test_dac_linearity_known_steps(tmp_path):
         linearity(isink[::-1])
 
 
-# search against the model
-
-def test_search_model_expected_codes():
-    from search_model import expected_code, judge
-    # 2.5 uA pedestal, 200 nA LSB, 10 mV offset over 10 kOhm (1 uA): the dac meets 3 uA at code 22.5
-    assert expected_code(3e-6, 2.5e-6, 200e-9, 1e-6) == pytest.approx(22.5)
-    assert expected_code(-5e-6, 2.5e-6, 200e-9, 0) == 0
-    assert expected_code(20e-6, 2.5e-6, 200e-9, 0) == 63
-    assert judge(22, 22.5, True) and judge(23, 22.5, True) and not judge(24, 22.5, True)
-    assert not judge(22, 22.5, False)
-    assert judge(0, 0.0, True) and not judge(1, 0.0, True)
-    assert judge(63, 63.0, True) and not judge(62, 63.0, True)
-
-
 # noise over a band
 
 def test_band_max_takes_the_peak_inside_and_the_ends():

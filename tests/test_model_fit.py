@@ -22,61 +22,60 @@ def _freqs(per_decade=40, f0=1e3, f1=1e9):
     return np.logspace(math.log10(f0), math.log10(f1), n)
 
 
-# ---- pole pair -----------------------------------------------------------------------------------
+STAGE = {"gmb": 0.9e-3, "ro": 12e3, "rf": 14.4e3, "cf": 0.16e-12, "cin": 1.6e-12, "co": 0.6e-12,
+         "tau": 0.3e-9}
 
-def test_two_real_poles_and_transimpedance_within_1_percent():
+
+def _responses(p, cpds, f=None):
+    f = _freqs() if f is None else f
+    return {cpd: (f, fit.two_node(f, p, cpd, 0.5e-12)) for cpd in cpds}
+
+
+# ---- two-node stage ------------------------------------------------------------------------------
+
+def test_two_node_dc_by_hand():
+    p = dict(STAGE, gmb=1e-3, ro=10e3, rf=14e3)
+    # rin = (14 + 10) / (1 + 10) kOhm and zt = rf - rin, worked by hand
+    assert fit.input_resistance(p) == pytest.approx(2181.82, rel=1e-5)
+    assert fit.transimpedance(p) == pytest.approx(11818.18, rel=1e-5)
+    h = fit.two_node([1.0], p, 2e-12, 0.5e-12)[0]
+    assert h.real == pytest.approx(-11818.18, rel=1e-5)
+    assert fit.two_node_in([1.0], p, 2e-12, 0.5e-12)[0].real == pytest.approx(2181.82, rel=1e-5)
+
+
+def test_two_node_fit_recovers_the_stage_and_other_photodiodes():
+    got, rms = fit.fit_two_node(_responses(STAGE, (1e-12, 2e-12)), 0.5e-12, rf_start=13e3)
+    assert rms < 1e-4
+    for name, value in STAGE.items():
+        assert got[name] == pytest.approx(value, rel=0.02), name
     f = _freqs()
-    zt, fa, fb = 12.5e3, 8e6, 40e6
-    h = -zt / ((1 + 1j * f / fa) * (1 + 1j * f / fb))
-    got_zt, f0, q, rms = fit.fit_pole_pair(f, h, 100e3, 20e6)
-    p1, p2 = fit.poles(f0, q)
-    assert abs(p1.imag) < 1e-6 * f0 and abs(p2.imag) < 1e-6 * f0
-    slow, fast = sorted((-p1.real, -p2.real))
-    assert slow == pytest.approx(fa, rel=0.01)
-    assert fast == pytest.approx(fb, rel=0.01)
-    assert got_zt == pytest.approx(zt, rel=0.01)
-    # f0 = sqrt(8 * 40) MHz and q = sqrt(8 * 40) / (8 + 40), worked by hand
-    assert f0 == pytest.approx(17.889e6, rel=0.01)
-    assert q == pytest.approx(0.3727, rel=0.01)
-    assert rms < 1e-3
+    for cpd in (0.5e-12, 3e-12):
+        truth = fit.bandwidth(f, fit.two_node(f, STAGE, cpd, 0.5e-12), 100e3)
+        model = fit.bandwidth(f, fit.two_node(f, got, cpd, 0.5e-12), 100e3)
+        assert model == pytest.approx(truth, rel=0.005)
 
 
-def test_complex_pair_within_1_percent():
+def test_bandwidth_falls_with_the_photodiode():
     f = _freqs()
-    zt, f0, q = 13e3, 18e6, 0.7
-    x = 1j * f / f0
-    h = -zt / (1 + x / q + x * x)
-    got = fit.fit_pole_pair(f, h, 100e3, 36e6)
-    assert got[0] == pytest.approx(zt, rel=0.01)
-    assert got[1] == pytest.approx(f0, rel=0.01)
-    assert got[2] == pytest.approx(q, rel=0.01)
+    bw = [fit.bandwidth(f, fit.two_node(f, STAGE, cpd, 0.5e-12), 100e3) for cpd in (0.5e-12, 2e-12, 3e-12)]
+    assert bw[0] > bw[1] > bw[2]
 
 
-def test_inverted_response_is_not_a_positive_transimpedance():
-    # out rising with photocurrent: the fit can't give a positive zt near the truth
-    f = _freqs()
-    h = 12.5e3 / ((1 + 1j * f / 8e6) * (1 + 1j * f / 40e6))
-    try:
-        zt, _, _, rms = fit.fit_pole_pair(f, h, 100e3, 20e6)
-    except MeasError:
-        return
-    assert rms > 0.5
-
-
-@pytest.mark.parametrize("case", ["nan", "empty", "short_band", "falling_f"])
+@pytest.mark.parametrize("case", ["nan", "empty", "short_band", "falling_f", "none"])
 def test_garbled_response_fails(case):
     f = _freqs()
-    h = -12.5e3 / ((1 + 1j * f / 8e6) * (1 + 1j * f / 40e6))
+    h = fit.two_node(f, STAGE, 2e-12, 0.5e-12)
     if case == "nan":
         h[100] = np.nan
     elif case == "empty":
         f, h = f[:0], h[:0]
     elif case == "short_band":
         f, h = f[:3], h[:3]
-    else:
+    elif case == "falling_f":
         f = f[::-1]
+    responses = {} if case == "none" else {2e-12: (f, h)}
     with pytest.raises(MeasError):
-        fit.fit_pole_pair(f, h, 100e3, 20e6)
+        fit.fit_two_node(responses, 0.5e-12, rf_start=13e3)
 
 
 def test_truncated_ac_raw_fails(tmp_path):
@@ -89,6 +88,125 @@ def test_truncated_ac_raw_fails(tmp_path):
     path.write_bytes(blob[: len(blob) - 100])
     with pytest.raises(MeasError):
         fit.ac_response(str(path))
+
+
+# ---- noise ---------------------------------------------------------------------------------------
+
+def test_noise_gain_limits_by_hand():
+    p = dict(STAGE, tau=0.0)
+    # below the loop's bandwidth: 1 / (rf - 1/gmb); far above it: 2 pi f (cin + cpd + cf) gmb / gmb
+    low = fit.noise_gain([1.0], p, 2e-12, 0.5e-12)[0]
+    assert low == pytest.approx(1 / (14.4e3 - 1 / 0.9e-3), rel=1e-4)
+    f = 10e9
+    high = fit.noise_gain([f], p, 2e-12, 0.5e-12)[0]
+    cap = 1.6e-12 + 2e-12 + 0.16e-12
+    assert high == pytest.approx(2 * math.pi * f * cap * 0.9e-3 / abs(0.9e-3 - 2j * math.pi * f * 0.16e-12),
+                                 rel=0.01)
+
+
+def test_noise_fit_recovers_white_flicker_and_voltage_noise():
+    f = _freqs(per_decade=20, f0=1e3, f1=30e6)
+    gain = fit.noise_gain(f, STAGE, 2e-12, 0.5e-12)
+    density = fit.noise_density(f, 2.9e-12, 130e3, 13e-9, gain)
+    inoise, icorner, enoise, rms = fit.fit_noise(f, density, gain, skip=(100e3, 10e6))
+    assert inoise == pytest.approx(2.9e-12, rel=0.01)
+    assert icorner == pytest.approx(130e3, rel=0.01)
+    assert enoise == pytest.approx(13e-9, rel=0.01)
+    assert rms < 1e-6
+
+
+def test_noise_fit_leaves_out_the_check_frequencies():
+    # a spike at 100 kHz alone must not move the fit
+    f = _freqs(per_decade=20, f0=1e3, f1=30e6)
+    gain = fit.noise_gain(f, STAGE, 2e-12, 0.5e-12)
+    density = fit.noise_density(f, 2.9e-12, 130e3, 13e-9, gain)
+    density[np.argmin(np.abs(f - 100e3))] *= 10
+    inoise, icorner, enoise, _ = fit.fit_noise(f, density, gain, skip=(100e3, 10e6))
+    assert inoise == pytest.approx(2.9e-12, rel=0.01)
+    assert enoise == pytest.approx(13e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["nan", "zero", "length", "all_skipped"])
+def test_garbled_noise_fails(case):
+    f = _freqs(per_decade=20, f0=1e3, f1=30e6)
+    gain = fit.noise_gain(f, STAGE, 2e-12, 0.5e-12)
+    density = fit.noise_density(f, 2.9e-12, 130e3, 13e-9, gain)
+    skip = (100e3, 10e6)
+    if case == "nan":
+        density[5] = np.nan
+    elif case == "zero":
+        density[5] = 0
+    elif case == "length":
+        gain = gain[:-1]
+    else:
+        skip = tuple(np.logspace(3, 7.5, 20))
+    with pytest.raises(MeasError):
+        fit.fit_noise(f, density, gain, skip=skip)
+
+
+# ---- levels and clipping -------------------------------------------------------------------------
+
+def test_levels_from_lines():
+    # rf 14.4 kOhm, ioffset -40 nA, vf 0.2 V where inet + ioffset = 0, rin 2.2 kOhm
+    inet = np.array([-2e-6, 0.5e-6, 3e-6])
+    out_in = -14.4e3 * (inet - 40e-9)
+    vdd_in = 0.2 - 2.2e3 * (inet - 40e-9)
+    vf, ioffset, rf = fit.fit_levels(inet, vdd_in, out_in)
+    assert vf == pytest.approx(0.2, abs=1e-9)
+    assert ioffset == pytest.approx(-40e-9, rel=1e-6)
+    assert rf == pytest.approx(14.4e3, rel=1e-6)
+    with pytest.raises(MeasError):
+        fit.fit_levels(inet, vdd_in, -out_in)
+
+
+def _clip_stage():
+    return dict(STAGE, vf=0.2, ibranch=290e-6, vknee=0.09)
+
+
+def test_out_level_by_hand():
+    p = _clip_stage()
+    # no net current: out rests vf below vdd; a small current moves it by zt
+    assert fit.out_level(0.0, p, 1.2) == pytest.approx(1.0, abs=1e-6)
+    step = fit.out_level(1e-6, p, 1.2) - 1.0
+    assert step == pytest.approx(-fit.transimpedance(p) * 1e-6, rel=0.01)
+    # far past full scale out sits near vss, never below
+    assert 0 < fit.out_level(150e-6, p, 1.2) < 0.2
+
+
+def test_clip_fit_recovers_the_load():
+    p = _clip_stage()
+    inet = np.arange(0, 120e-6, 2e-6)
+    vout = np.array([fit.out_level(i, p, 1.2) for i in inet])
+    start = {k: v for k, v in p.items() if k not in ("ibranch", "vknee")}
+    ibranch, vknee, rms = fit.fit_clip(inet, vout, start, 1.2)
+    assert ibranch == pytest.approx(290e-6, rel=0.01)
+    assert vknee == pytest.approx(0.09, rel=0.01)
+    assert rms < 1e-4
+
+
+def test_clip_fit_needs_the_floor():
+    p = _clip_stage()
+    inet = np.arange(0, 20e-6, 2e-6)
+    vout = np.array([fit.out_level(i, p, 1.2) for i in inet])
+    with pytest.raises(MeasError):
+        fit.fit_clip(inet, vout, p, 1.2)
+
+
+# ---- step ----------------------------------------------------------------------------------------
+
+def test_step_overshoot_of_a_second_order_fall():
+    zeta, wn = 0.6, 2 * math.pi * 20e6
+    t = np.linspace(0, 1.1e-6, 22001)
+    x = np.clip(t - 100e-9, 0, None)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    unit = 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * x))
+    vout = 1.0 - 0.37 * unit
+    vin = 1.0 + 0.06 * unit
+    overshoot, least = fit.step_figures(t, vin, vout, 1.2, 100e-9, 1.1e-6)
+    assert overshoot == pytest.approx(math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2)), rel=0.01)
+    assert least == pytest.approx(1.2 - 1.06 - 0.06 * overshoot, rel=0.01)
+    with pytest.raises(MeasError):
+        fit.step_figures(t, vin, 2.0 - vout, 1.2, 100e-9, 1.1e-6)
 
 
 # ---- DAC line ------------------------------------------------------------------------------------
@@ -122,6 +240,61 @@ def test_garbled_dac_data_fails(codes, isink):
         fit.fit_dac(codes, isink)
 
 
+# ---- search -------------------------------------------------------------------------------------
+
+def _search_params():
+    # rf 14.2 kOhm gives zt = rf - (rf + ro) / 11 = 12 kOhm; (vrep - vf) / zt = 1 uA, so with
+    # ioffset 0 the DAC meets 3 uA of dark current with 2.5 uA of pedestal at (3 + 2.5 - 1) / 0.2
+    return {"gmb": 1e-3, "ro": 10e3, "rf": 14.2e3, "vrep": 0.212, "vf": 0.2,
+            "ioffset": 0.0, "ipedestal": 2.5e-6, "ilsb": 200e-9}
+
+
+def test_ideal_code_by_hand():
+    p = _search_params()
+    assert fit.transimpedance(p) == pytest.approx(12e3, rel=1e-9)
+    assert fit.ideal_code(3e-6, p) == pytest.approx(22.5)
+    assert fit.ideal_code(3e-6, dict(p, ioffset=0.2e-6)) == pytest.approx(23.5)
+    assert fit.ideal_code(-5e-6, p) == 0
+    assert fit.ideal_code(20e-6, p) == 63
+
+
+def test_judge():
+    assert fit.judge(22, 22.5, True) and fit.judge(23, 22.5, True) and not fit.judge(24, 22.5, True)
+    assert not fit.judge(22, 22.5, False)
+    assert fit.judge(0, 0.0, True) and not fit.judge(1, 0.0, True)
+    assert fit.judge(63, 63.0, True) and not fit.judge(62, 63.0, True)
+
+
+def _search_raw(path, codes, dones, darks):
+    per = 200
+    t = np.linspace(0, len(codes) * 2.5e-6, len(codes) * per + 1)
+    case = np.minimum((t / 2.5e-6).astype(int), len(codes) - 1)
+    columns = [t, np.full(t.size, 1.2), 1.2 * np.array(dones, float)[case], np.array(darks)[case]]
+    columns += [1.2 * ((np.array(codes)[case] >> k) & 1) for k in range(6)]
+    names = ["time", "v(vdd)", "v(done)", "v(dark)"] + [f"v(b{k})" for k in range(6)]
+    write_raw(path, "Transient Analysis", names, ["time"] + ["voltage"] * 9, columns)
+
+
+def test_search_failures_from_a_raw_file(tmp_path):
+    p = _search_params()
+    path = tmp_path / "search.raw"
+    # right, one LSB off, two LSB off, no done, beyond the range at 63
+    _search_raw(path, [22, 23, 25, 22, 63], [1, 1, 1, 0, 1], [3e-6, 3e-6, 3e-6, 3e-6, 20e-6])
+    assert fit.search_failures(str(path), p) == 2
+
+
+def test_search_settings():
+    got = fit.search_settings({})
+    assert got == {"search_start": "-4u", "search_step": "2u", "search_cases": "9"}
+    got = fit.search_settings({"SIGNOFF_SEARCH_START": "-3u", "SIGNOFF_SEARCH_STEP": "40n",
+                               "SIGNOFF_SEARCH_CASES": "64.0"})
+    assert got["search_start"] == "-3u" and got["search_cases"] == "64.0"
+    with pytest.raises(MeasError):
+        fit.search_settings({"SIGNOFF_SEARCH_START": "3u; .include x"})
+    with pytest.raises(MeasError):
+        fit.search_settings({"SIGNOFF_SEARCH_CASES": "2.5"})
+
+
 def test_missing_value_in_log_fails():
     log = "fit: out_ref_dark = -1.0e-03\nfit: vdd_in_dark = nan\n"
     assert fit.echoed(log, ["out_ref_dark"])["out_ref_dark"] == -1e-3
@@ -140,14 +313,15 @@ def test_bench_outside_signoff_fails(monkeypatch):
 
 # ---- the Verilog-A model in ngspice --------------------------------------------------------------
 
-def test_verilog_a_model_known_levels_and_response(tmp_path):
+def test_verilog_a_model_against_its_equations(tmp_path):
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     osdi = tmp_path / "poplar.osdi"
     subprocess.run(["openvaf", os.path.join(ROOT, "model", "poplar.va"), "-o", str(osdi)],
                    check=True, capture_output=True)
-    card = ".model known poplar_model (zt=10k f0=20meg q=0.5 vos=5m vrep=0.2 vf=0.2 rin=1k " \
-           "ipedestal=2u ilsb=100n inoise=3p)"
+    p = dict(STAGE, vf=0.2, vrep=0.21, ioffset=0.0, ibranch=290e-6, vknee=0.09, inoise=3e-12,
+             icorner=100e3, enoise=12e-9, ipedestal=2e-6, ilsb=100e-9)
+    card = fit.model_card(p).replace(fit.MODEL_NAME, "known")
     deck = f"""model known answer
 .control
 pre_osdi {osdi}
@@ -180,34 +354,47 @@ alter ipd dc = -2u
 op
 let cmp = v(cmp)
 echo "fit: cmp_high = $&cmp"
+alter ipd dc = 101.5u
+op
+let out_clip = v(out)
+echo "fit: out_clip = $&out_clip"
+alter ipd dc = 1u
 ac lin 1 100k 100k
 let zt = mag(v(out))
 let ph = cph(v(out)) * 180 / pi
 echo "fit: zt_100k = $&zt"
 echo "fit: phase_100k = $&ph"
-ac lin 1 20meg 20meg
+ac lin 1 30meg 30meg
 let zt = mag(v(out))
-echo "fit: zt_f0 = $&zt"
-noise v(out) ipd dec 10 100k 10meg
+echo "fit: zt_30m = $&zt"
+noise v(out,ref) ipd dec 10 10k 100meg
 setplot previous
-let in_pa = inoise_spectrum[10] * 1e12
-echo "fit: in_pa = $&in_pa"
+let in_10k = inoise_spectrum[0] * 1e12
+let in_1m = inoise_spectrum[20] * 1e12
+let in_32m = inoise_spectrum[35] * 1e12
+echo "fit: in_10k = $&in_10k"
+echo "fit: in_1m = $&in_1m"
+echo "fit: in_32m = $&in_32m"
 .endc
 .end
 """
     log = fit.run_ngspice(str(tmp_path), "known", deck)
-    got = fit.echoed(log, ["out_ref", "vdd_in", "vdd_ref", "cmp_low", "cmp_high",
-                           "zt_100k", "phase_100k", "zt_f0", "in_pa"])
+    got = fit.echoed(log, ["out_ref", "vdd_in", "vdd_ref", "cmp_low", "cmp_high", "out_clip",
+                           "zt_100k", "phase_100k", "zt_30m", "in_10k", "in_1m", "in_32m"])
     # code 5 sinks 0.5 uA against a 2 uA pedestal: 1 + 2 - 0.5 = 2.5 uA net into `in`
-    assert got["out_ref"] == pytest.approx(5e-3 - 10e3 * 2.5e-6, abs=0.1e-3)
-    assert got["vdd_in"] == pytest.approx(0.2 - 1e3 * 2.5e-6, abs=0.1e-3)
-    assert got["vdd_ref"] == pytest.approx(0.2, abs=0.1e-3)
-    # -2 uA: 0.5 uA net out of `in`, so out sits 10 mV above ref
+    zt, rin = fit.transimpedance(p), fit.input_resistance(p)
+    assert got["out_ref"] == pytest.approx(0.21 - 0.2 - zt * 2.5e-6, abs=0.1e-3)
+    assert got["vdd_in"] == pytest.approx(0.2 - rin * 2.5e-6, abs=0.1e-3)
+    assert got["vdd_ref"] == pytest.approx(0.21, abs=0.1e-3)
+    # -2 uA: 0.5 uA net out of `in`, so out sits above ref
     assert got["cmp_low"] < 0.01
     assert got["cmp_high"] > 1.19
-    assert got["zt_100k"] == pytest.approx(10e3, rel=0.01)
+    assert got["out_clip"] == pytest.approx(fit.out_level(101.5e-6 + 2e-6 - 0.5e-6, p, 1.2), abs=1e-3)
+    for f, name in ((100e3, "zt_100k"), (30e6, "zt_30m")):
+        assert got[name] == pytest.approx(abs(fit.two_node([f], p, 2e-12, 0.5e-12)[0]), rel=0.01)
     assert abs(abs(got["phase_100k"]) - 180) < 2
-    # at f0 the pair gives zt q
-    assert got["zt_f0"] == pytest.approx(10e3 * 0.5, rel=0.01)
-    # the eleventh point of the sweep is 1 MHz
-    assert got["in_pa"] == pytest.approx(3.0, rel=0.01)
+    # the model's noise is the fit's own density: points 0, 20 and 35 are 10 kHz, 1 MHz and 31.6 MHz
+    for f, name in ((10e3, "in_10k"), (1e6, "in_1m"), (10 ** 7.5, "in_32m")):
+        gain = fit.noise_gain([f], p, 2e-12, 0.5e-12)
+        want = fit.noise_density([f], 3e-12, 100e3, 12e-9, gain)[0] * 1e12
+        assert got[name] == pytest.approx(want, rel=0.01), name

@@ -95,7 +95,7 @@ The project's own rows (signoff/poplar.toml and signoff/core.toml), from the sam
 | comparator wrong decisions | 0 | 0 | schematic | met |
 | comparator input error at the strobe | <= 2 mV | 0.24 mV (slow) | schematic | met |
 | fitted model's own bandwidth (model, model_own_bandwidth) | >= 10 MHz | 20.1 MHz (typ) | model | met |
-| the search against the model, calibrations failed (search_model) | 0 | 0 of 9 | model | met |
+| the search against the model, calibrations failed (model, search_model_failures) | 0 | 0 of 9 | model | met |
 | bandwidth, signoff/core.toml on the core alone (tia_ac) | >= 10 MHz | 20.1 MHz (typ) | extracted | met |
 
 The margins that are thin: the noise band has 4 % at fast (4.81 pA at ff, 1.0 V, 85 C in

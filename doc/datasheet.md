@@ -160,47 +160,70 @@ matches the schematic (signoff/core.toml).
 ## Behavioural model
 
 model/poplar.va (module poplar_model, compiled by OpenVAF for ngspice's OSDI) stands in for the
-analog top with the same pins, less ibias and rst_n. The input rests at vdd - vf behind rin, and
-the net current into it (photocurrent, plus the pedestal, less the DAC's sink) drives
+analog top with the same pins, less ibias and rst_n. It holds the architecture's two-node model of
+the stage. At `in`, the photodiode (the bench's own capacitor) and the stage's own cin to vdd; at
+`out`, ro and co (the 0.5 pF load is the bench's); rf and cf between them; and the body
+transconductance gmb from `in` to `out`, lagging by tau (the node between MA and MB). In small
+signal, with y_in = s (cin + cpd), y_f = 1/rf + s cf, y_out = 1/ro + s (co + cl) and
+g = gmb / (1 + s tau),
 
-    out = vdd - vrep + vos - zt * i_net / (1 + s / (w0 q) + s^2 / w0^2),    ref = vdd - vrep
+    out / i_pd = -(g - y_f) / (y_in y_out + y_in y_f + y_out y_f + g y_f)
 
-with white input noise inoise. The DAC's sink is ilsb times the code, each bit read through a
-smooth step of v(bk)/vdd, and cmp is a tanh of v(out) - v(ref) over 0.2 mV. The two poles are a
-complex pair: two real poles fitted the transistors' response only as a double pole, 20 to 25 %
-low in bandwidth.
+so the bandwidth follows the photodiode. `in` and `out` rest vf below vdd with no net input
+current, and `ref` sits vrep below vdd. The stack sources ibranch less gmb times the wells' rise
+and never sinks; the load sinks ibranch plus the output conductance, times 1 - exp(-v(out)/vknee),
+which limits out's swing smoothly near vss. An input offset current ioffset adds to the net current
+into `in`. The noise is a white input current inoise with a flicker corner icorner, and a white
+voltage noise enoise at the wells, whose input-referred share g (y_in + y_f) / (g - y_f) is 1/rf in
+band and rises above the loop's bandwidth with the capacitance at `in`. The DAC is a pedestal from
+vdd into `in` and ilsb times the code out of it, each bit read through a smooth step of v(bk)/vdd,
+and cmp is a tanh of v(out) - v(ref) over 0.2 mV.
 
 The model bench (`model`, model/fit.py) simulates the blocks at signoff's corner through the very
-netlists of the run (the extracted core included), fits zt, f0 and q by least squares on the
-complex response from 100 kHz to twice the transistors' bandwidth, the DAC by a line through eight
-codes and the levels from the operating points, and simulates the fitted model in the same
-fixture. Fitted at each corner in the same CI run (the model bench's log, extracted core):
+netlists of the run (the extracted core included). It fits the stage by least squares on the
+complex responses with 1 and 2 pF photodiodes from 100 kHz to twice their bandwidths, the noise
+of out - ref referred to the input from 1 kHz to 30 MHz less 0.15 decades around 100 kHz and
+10 MHz, ibranch and vknee on a DC sweep that drives `out` into its floor, the levels from the
+operating points at three codes, and the DAC by a line through eight codes. The fitted model then
+runs in the same fixture, and the search runs against it in d_cosim. The bandwidths at 0.5 and
+3 pF and the noise at 100 kHz and 10 MHz were not fitted. Fitted and compared at each corner by
+`signoff sim signoff/poplar.toml model --corner C --samples 0` (extracted core):
 
 | parameter | typ | slow | fast |
 |---|---|---|---|
-| zt at 100 kHz (kOhm) | 12.20 | 13.59 | 10.94 |
-| f0 (MHz) | 18.05 | 17.89 | 19.10 |
-| q | 0.800 | 0.825 | 0.774 |
-| inoise at 1 MHz, out alone (pA/rtHz) | 2.62 | 2.32 | 2.91 |
-| vos (mV) | 0.45 | 0.22 | 0.78 |
-| vrep (mV) | 207.9 | 217.2 | 206.8 |
-| ipedestal (uA) | 2.562 | 2.496 | 2.744 |
-| ilsb (nA) | 192.6 | 179.0 | 196.5 |
-| model bandwidth (MHz) | 20.05 | 20.33 | 20.66 |
-| transistors' bandwidth (MHz) | 20.10 | 20.42 | 20.69 |
-| bandwidth error (%, at most 10) | 0.23 | 0.44 | 0.16 |
+| gmb (mS) | 0.869 | 0.732 | 1.032 |
+| ro (kOhm) | 13.07 | 22.91 | 9.12 |
+| rf (kOhm) | 14.42 | 15.76 | 13.07 |
+| cf (fF) | 158 | 162 | 157 |
+| cin (pF) | 1.56 | 1.44 | 1.71 |
+| co (pF) | 0.62 | 0.35 | 0.81 |
+| tau (ns) | 0.32 | 0.29 | 0.31 |
+| inoise (pA/rtHz), icorner (kHz) | 2.88, 132 | 2.42, 164 | 3.31, 108 |
+| enoise (nV/rtHz) | 12.9 | 11.3 | 13.4 |
+| ibranch (uA), vknee (mV) | 295, 94 | 240, 49 | 331, 141 |
+| vf, vrep (mV) | 207.9, 207.9 | 217.1, 217.2 | 206.6, 206.8 |
+| ipedestal (uA), ilsb (nA) | 2.562, 192.6 | 2.496, 179.0 | 2.744, 196.5 |
+| bandwidth at 2 pF, model / transistors (MHz) | 20.14 / 20.10 | 20.46 / 20.42 | 20.70 / 20.69 |
+| bandwidth at 0.5 pF, model / transistors (MHz) | 28.21 / 28.14 | 28.62 / 28.56 | 28.88 / 28.85 |
+| bandwidth at 3 pF, model / transistors (MHz) | 16.87 / 16.83 | 17.20 / 17.16 | 17.30 / 17.30 |
+| noise at 100 kHz, model / transistors (pA/rtHz) | 4.50 / 4.38 | 4.01 / 3.87 | 4.89 / 4.78 |
+| noise at 10 MHz, model / transistors (pA/rtHz) | 4.48 / 4.25 | 3.81 / 3.63 | 4.95 / 4.60 |
+| least vdd - in in a 30 uA step, model / transistors (V) | 0.131 / 0.131 | 0.139 / 0.138 | 0.134 / 0.135 |
+| overshoot of that step, model / transistors (%) | 6.2 / 10.1 | 7.3 / 11.6 | 5.1 / 9.7 |
+| calibrations failed, of 9 | 0 | 0 | 0 |
 
-The model carries no supply current, no clipping of `out` and one transimpedance for every
-photodiode capacitance, since its poles are fitted with 2 pF.
+The noise fit leaves a ripple of about 10 % between 1 and 10 MHz, where the replica's own loop
+(about 2 MHz) stops following the shared gate line; the model's `ref` is noiseless. The large
+step overshoots less in the model than in the transistors, since the fit is small-signal and the
+model has no slow tail of the gate line. The model carries no supply current and no limit of
+`out` towards vdd.
 
-The search runs against the model (at its typical fit) in the project row search_model_failures:
-nine calibrations from 4 uA below the DAC's range to 12 uA, each ending with done high and its
-code within one LSB of the code at which the DAC meets the dark current. `make calibration`
-records the same over a sweep of 40 nA steps from -3 uA to 12.6 uA (doc/calibration.md): 383
-of the 384 calibrations pass. The miss is at -2.44 uA, where the DAC meets the dark current exactly
-at code 1 and the search ends at code 0, a hair more than one LSB from the ideal code. The search
-keeps a bit only while `out` is still below `ref`, so at an exact boundary the comparator's
-resolution decides between the two codes; the error is then one LSB, about 2.6 mV at `out`.
+The search runs against the model just fitted in the project row search_model_failures: nine
+calibrations from 4 uA below the DAC's range to 12 uA, each ending with done high and its code
+within one LSB of the code at which the DAC meets the dark current in the model. `make calibration`
+records the same over a sweep of 40 nA steps from -3 uA to 12.6 uA (doc/calibration.md), with the
+model bench at typ and its search settings (search_start, search_step, search_cases) given by
+`--at`.
 
 ## The calibration logic
 

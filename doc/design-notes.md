@@ -235,6 +235,18 @@ switch on out follows en (6.6 fF on out while en is low, 252 fF before); the one
 ungated phase. Giving each side its own phase first raised the kickback from 1.68 to 2.40 mV, the
 inherited drivers switching too early on half their load; they were resized for one side (1.55 mV).
 
+## Behavioural model
+
+**A second operating point below vss.** The first two-node model's load was (ibranch + (v(out) -
+rest)/ro) times 1 - exp(-v(out)/vknee) at every level of `out`. Below vss both factors turn
+negative and their product positive, so the DC equations had a second solution near -3.3 V, and the
+search deck (a B-source dark current, the bits at code 0) started from it: the first trial drove
+`out` towards -10^8 V and the transient stopped on 'timestep too small' at 0.725 us. Fix: below vss
+the load keeps its slope at vss, and the stack's current is a smooth maximum with zero, so that the
+load rises and the stack falls monotonically and every input current has one solution. The fit
+holds ibranch above rest/ro, which the monotonic load needs. Model bench at typ, slow and fast
+(`signoff sim signoff/poplar.toml model --corner C --samples 0`): no failed calibration of nine.
+
 ## Logic
 
 **Logic power above its budget.** The flow's power report puts the search at 18.2 uW at the
