@@ -9,10 +9,40 @@ module sar (
     output logic       en       // comparator clock gate: high while calibrating
 );
 
-    // reset synchroniser: asynchronous assert, synchronous release
+    // Clock gates, two in a row, each the kit's latch-based gate: the enable is taken while the
+    // gate's clock is low and held while it is high, so each gated clock passes whole pulses only.
+    // clk_sync (clk while done is low) clocks the reset synchroniser and the second gate;
+    // clk_search (clk_sync while the search runs: reset released and done low) clocks every other
+    // register. While en is high clk_search also passes the pulse that ends the strobe under way,
+    // so that en falls at the same falling edge as without the gates. After done only the first
+    // gate sees the clock; while rst_n is low, only the synchroniser does.
     logic rst_meta, rst_sync_n;
+    logic clk_sync, clk_sync_en;
+    logic clk_search, clk_search_en;
 
-    always_ff @(posedge clk or negedge rst_n)
+    assign clk_sync_en   = !done;
+    assign clk_search_en = (rst_sync_n && !done) || en;
+
+`ifdef SYNTHESIS
+    // sg13g2_lgcp_1, which the platform lists as don't-use: instantiated here
+    sg13g2_lgcp_1 u_gate_sync   (.CLK(clk),      .GATE(clk_sync_en),   .GCLK(clk_sync));
+    sg13g2_lgcp_1 u_gate_search (.CLK(clk_sync), .GATE(clk_search_en), .GCLK(clk_search));
+`else
+    // their behaviour, for Icarus and Verilator: a latch open while the clock is low, then an AND
+    logic clk_sync_en_q, clk_search_en_q;
+
+    always_latch
+        if (!clk) clk_sync_en_q = clk_sync_en;
+
+    always_latch
+        if (!clk_sync) clk_search_en_q = clk_search_en;
+
+    assign clk_sync   = clk && clk_sync_en_q;
+    assign clk_search = clk_sync && clk_search_en_q;
+`endif
+
+    // reset synchroniser: asynchronous assert, synchronous release
+    always_ff @(posedge clk_sync or negedge rst_n)
         if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
         else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
 
@@ -28,7 +58,7 @@ module sar (
     logic [5:0] trial;  // one-hot: the bit under trial
     logic       cmp_q;  // cmp taken at the falling edge after the strobe
 
-    always_ff @(posedge clk or negedge rst_sync_n)
+    always_ff @(posedge clk_search or negedge rst_sync_n)
         if (!rst_sync_n) begin
             phase <= IDLE;
             trial <= 6'b0;
@@ -58,14 +88,15 @@ module sar (
 
     // falling-edge registers
     // cmp is taken only at the fall that ends a strobe (phase DECIDE during that clk high).
-    always_ff @(negedge clk or negedge rst_sync_n)
+    always_ff @(negedge clk_search or negedge rst_sync_n)
         if (!rst_sync_n)           cmp_q <= 1'b0;
         else if (phase == DECIDE)  cmp_q <= cmp;
 
     // en changes only at falling edges and has no asynchronous clear, so a reset arriving
     // mid-search never cuts a strobe short: the comparator's gate (clk and en) sees it low
-    // only while clk is low
-    always_ff @(negedge clk)
+    // only while clk is low. The gates pass clk_search while en is high, so the fall that clears
+    // en in reset still comes.
+    always_ff @(negedge clk_search)
         en <= rst_sync_n && (phase == STROBE || (phase == DECIDE && !trial[0]));
 
 endmodule

@@ -17,6 +17,12 @@ module sar_reset_tb;
     int unknown = 0;
     int looks = 0;
     int rises = 0;
+    int search_edges = 0;          // edges of the search clock once the outputs must be known
+
+    // In reset the clock reaches the synchroniser only: the search clock (dut.clk_search, every
+    // other register's) may pass the one pulse that clears en at power-up, then no edge at all.
+    always @(dut.clk_search)
+        if (rises >= SKIP) search_edges++;
 
     function automatic int draw(input int lo, input int hi);
         int unsigned r;
@@ -64,7 +70,10 @@ module sar_reset_tb;
         end
         if (rst_n !== 1'b0 || looks == 0) unknown++;   // the test itself went wrong
         $display("%0d looks at 8 output bits over %0d clock cycles in reset", looks, CYCLES);
+        $display("%0d edges of the search clock in reset from rising edge %0d on", search_edges,
+                 SKIP);
         $display("unknown_after_reset = %0d", unknown);
+        $display("failures = %0d", search_edges);
         $finish;
     end
 

@@ -10,6 +10,10 @@ module sar_tb;
     localparam real THOLD      = 2.0;    // answer kept past the capture fall
     localparam real TOBS       = 1.0;    // look at the outputs this long after an edge
     localparam int  HOLD_CLKS  = 6;      // clocks watched after done
+    // rising edges of clk from the rise of rst_n to done: two in the synchroniser, one to the
+    // first trial, two for each bit; the search clock passes all but the synchroniser's two
+    localparam int  SEARCH_CLOCKS = 15;
+    localparam int  GATED_CLOCKS  = 13;
 
     logic       clk = 1'b0;
     logic       rst_n;            // unknown until the bench drives it low at time 0
@@ -74,30 +78,81 @@ module sar_tb;
     always @(negedge done)
         if (rst_n === 1'b1) check(1'b0, "done fell while rst_n was high");
 
+    // The clock gates. dut.clk_search clocks every register but the reset synchroniser's: no pulse
+    // of it begins while done is high, nor while rst_n is low once en is low (the one pulse allowed
+    // in reset ends a strobe under way, so that en falls at the same edge as without the gates;
+    // en is unknown until the first pulse at power-up). dut.clk_sync clocks the synchroniser: no
+    // pulse of it begins while done is high. Both pass whole pulses of clk only. Every gated
+    // rising edge outside the search is counted and is a failure.
+    int      clk_rises    = 0;
+    int      search_rises = 0;
+    int      gated_idle   = 0;        // gated rising edges outside the search
+    realtime t_search_rise = -1.0;
+    realtime t_sync_rise   = -1.0;
+
+    always @(posedge clk) clk_rises++;
+
+    always @(posedge dut.clk_search) begin
+        search_rises++;
+        t_search_rise = $realtime;
+        check(clk === 1'b1, "search clock rose while clk was low");
+        if (done === 1'b1 || (rst_n === 1'b0 && en === 1'b0)) begin
+            gated_idle++;
+            check(1'b0, done === 1'b1 ? "search clock rose after done"
+                                      : "search clock rose in reset with en low");
+        end
+    end
+
+    always @(negedge dut.clk_search)
+        if ($realtime > 0)
+            check(clk === 1'b0 && $realtime - t_search_rise == TCLK / 2,
+                  "search clock pulse not a whole pulse of clk");
+
+    always @(posedge dut.clk_sync) begin
+        t_sync_rise = $realtime;
+        check(clk === 1'b1, "synchroniser clock rose while clk was low");
+        if (done === 1'b1) begin
+            gated_idle++;
+            check(1'b0, "synchroniser clock rose after done");
+        end
+    end
+
+    always @(negedge dut.clk_sync)
+        if ($realtime > 0)
+            check(clk === 1'b0 && $realtime - t_sync_rise == TCLK / 2,
+                  "synchroniser clock pulse not a whole pulse of clk");
+
     // procedures
     function automatic int clamp63(input int v);
         return v < 0 ? 0 : (v > 63 ? 63 : v);
     endfunction
 
     // Assert reset at 'phase' after a rising edge; the outputs clear at once (code, done) or at the
-    // next fall (en), and stay clear.
+    // next fall (en), and stay clear. A reset while clk is low leaves en as it was over the next
+    // rising edge, so a strobe under way is never cut short.
     task automatic enter_reset(input real phase);
+        logic en_before;
         @(posedge clk);
         #(phase);
+        en_before = en;
         rst_n = 1'b0;
         free_run = 1'b0;
         #(TOBS);
         check(code === 6'd0 && done === 1'b0, "code and done not cleared at once by reset");
-        repeat (2) @(posedge clk);
+        @(posedge clk);
+        check(en === (phase > TCLK / 2 ? en_before : 1'b0),
+              "en not held to the first fall of clk after reset");
+        @(posedge clk);
         #(TOBS);
         check(code === 6'd0 && done === 1'b0 && en === 1'b0, "outputs not clear in reset");
     endtask
 
-    // One calibration from a reset already asserted. abort_after > 0: reset again that many
-    // rising edges after the release, in the middle of the search, and return.
+    // One calibration from a reset already asserted. abort_after > 0: reset again, in the middle
+    // of the search, at abort_phase after the rising edge that follows abort_after rising edges
+    // after the release, and return.
     task automatic calibrate(input int target, input int offset, input int tol, input real phase,
-                             input int abort_after);
-        int c, nxt, ans, i, edges;
+                             input int abort_after, input real abort_phase = 0.2 * TCLK);
+        int c, nxt, ans, i, edges, clk0, search0;
         realtime t_rise;
         thr = target + offset;
         t_done = -1.0;
@@ -105,10 +160,14 @@ module sar_tb;
         #(phase);
         rst_n = 1'b1;
         t_rise = $realtime;
+        clk0 = clk_rises;
+        search0 = search_rises;
 
         if (abort_after > 0) begin
             repeat (abort_after) @(posedge clk);
-            enter_reset(0.2 * TCLK);      // while clk is high: en must wait for the fall
+            // while clk is high en must wait for the fall; while it is low, en stays high over
+            // the next strobe and the gated clock passes that pulse
+            enter_reset(abort_phase);
             $display("%s: target %0d LSB, reset again %0d clocks after rst_n", case_name, target,
                      abort_after);
             return;
@@ -145,6 +204,9 @@ module sar_tb;
         check(en === 1'b0, "en high after done");
         check(t_done >= t_rise && t_done - t_rise <= MAX_CLOCKS * TCLK,
               "done later than 17 clocks after the rise of rst_n");
+        check(clk_rises - clk0 == SEARCH_CLOCKS && search_rises - search0 == GATED_CLOCKS,
+              $sformatf("done after %0d clocks (%0d gated), expected %0d (%0d)", clk_rises - clk0,
+                        search_rises - search0, SEARCH_CLOCKS, GATED_CLOCKS));
         if (tol == 0)
             check(code === 6'(clamp63(target)), $sformatf("code found %0d, expected %0d",
                   code, clamp63(target)));
@@ -230,8 +292,20 @@ module sar_tb;
         ncases++;
         case_name = $sformatf("case %0d (late release)", ncases);
         calibrate(17, 0, 0, 0.5, 0);
+        enter_reset(10.0);
+
+        // a reset while clk is low and en high, in the middle of a search: en stays high over
+        // the next strobe, which the gated clock passes; then a full calibration
+        ncases++;
+        case_name = $sformatf("case %0d (reset mid-search, clk low)", ncases);
+        calibrate(45, 0, 0, 37.0, 8, 0.7 * TCLK);
+        ncases++;
+        case_name = $sformatf("case %0d (after the aborted search)", ncases);
+        calibrate(26, 0, 0, 61.0, 0);
 
         $display("%0d cases run", ncases);
+        $display("%0d rising edges of the search clock; %0d gated rising edges outside the search",
+                 search_rises, gated_idle);
         $display("failures = %0d", failures);
         $finish;
     end

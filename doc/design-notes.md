@@ -250,3 +250,15 @@ while `out` is below `ref`, so at an exact boundary the comparator's resolution 
 model) picks either code, and the post's one-LSB bound is met only up to rounding. The residual
 is one LSB, about 2.6 mV at `out`, well inside the 20 mV of the calibration error row. The case
 stays in the record as a miss; the post's bound is unchanged.
+
+**Clock gate that left the clock running on.** (Mends the first note above. Figures from OpenSTA
+on the routed logic with the kit's typical Liberty, `flow/run.sh`.) A first gate, the kit's
+sg13g2_lgcp_1 at the clock root in front of every register but the reset synchroniser's, still
+drew 5.2 uW after done with its enable off: the flow's clock tree split the root between the gate
+and the synchroniser and balanced their latencies with eight buffers, all on the clock that runs
+on (3.6 uW), and the synchroniser's two registers took 1.1 uW. Fix: the tree is built behind that
+gate only (`CTS_ARGS` with `-clk_nets clk_search` in flow/config.mk), and a gate in front of it
+and of the synchroniser (u_gate_sync in rtl/sar.sv), enabled while done is low, stops the clock
+there after done; while rst_n is low the synchroniser still runs, so that it can release. After
+done the logic draws 0.22 uW, u_gate_sync's clock pin and leakage (logic_idle_uw); while
+searching, 19.2 uW (logic_power_uw).
