@@ -20,11 +20,8 @@ export PLACE_DENSITY = 0.5
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# The tree is built behind the search's clock gate only (net clk_search of rtl/sar.sv). With the
-# default, the tree on clk split the gate from the synchroniser's registers and balanced their
-# latencies: eight buffers there, on the clock that runs on after done, drew about 3.6 uW at typ.
-# clk (the first gate alone) and clk_sync (the synchroniser and the second gate) stay unbuffered;
-# hold repair takes the skew.
+# Clock tree behind the search's gate only: with the default, eight buffers on the clock that runs
+# after done drew about 3.6 uW at typ.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -distance_between_buffers $(CTS_BUF_DISTANCE) \
                   -sink_clustering_size $(CTS_CLUSTER_SIZE) -clk_nets clk_search

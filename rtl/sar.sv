@@ -9,13 +9,9 @@ module sar (
     output logic       en       // comparator clock gate: high while calibrating
 );
 
-    // Clock gates, two in a row, each the kit's latch-based gate: the enable is taken while the
-    // gate's clock is low and held while it is high, so each gated clock passes whole pulses only.
-    // clk_sync (clk while done is low) clocks the reset synchroniser and the second gate;
-    // clk_search (clk_sync while the search runs: reset released and done low) clocks every other
-    // register. While en is high clk_search also passes the pulse that ends the strobe under way,
-    // so that en falls at the same falling edge as without the gates. After done only the first
-    // gate sees the clock; while rst_n is low, only the synchroniser does.
+    // Clock gates in a row: after done the clock stops at the first, and while rst_n is low it
+    // reaches only the synchroniser. clk_search also passes while en is high, so that en falls at
+    // the same edge as it would without the gates.
     logic rst_meta, rst_sync_n;
     logic clk_sync, clk_sync_en;
     logic clk_search, clk_search_en;
@@ -28,7 +24,7 @@ module sar (
     sg13g2_lgcp_1 u_gate_sync   (.CLK(clk),      .GATE(clk_sync_en),   .GCLK(clk_sync));
     sg13g2_lgcp_1 u_gate_search (.CLK(clk_sync), .GATE(clk_search_en), .GCLK(clk_search));
 `else
-    // their behaviour, for Icarus and Verilator: a latch open while the clock is low, then an AND
+    // latch and AND, for Icarus and Verilator
     logic clk_sync_en_q, clk_search_en_q;
 
     always_latch
@@ -94,8 +90,7 @@ module sar (
 
     // en changes only at falling edges and has no asynchronous clear, so a reset arriving
     // mid-search never cuts a strobe short: the comparator's gate (clk and en) sees it low
-    // only while clk is low. The gates pass clk_search while en is high, so the fall that clears
-    // en in reset still comes.
+    // only while clk is low
     always_ff @(negedge clk_search)
         en <= rst_sync_n && (phase == STROBE || (phase == DECIDE && !trial[0]));
 
