@@ -3,9 +3,8 @@ poplar-sense powerup: calibration after a supply ramp, rst_n at its earliest all
 
 .param tramp = 1u
 .param trst = {0.9*tramp + 10u}
-* the run's end and the start of its record, in seconds, as node voltages for the control section
+* the run's end, in seconds, as a node voltage for the control section
 vtend tend 0 {trst + 2.6u}
-vtrec trec 0 {trst - 0.6u}
 vdd   vdd 0 pwl(0 0 {tramp} {vdd})
 iib   vdd ibias pwl(0 0 {tramp} 10u)
 rib   ibias 0 10meg
@@ -28,14 +27,13 @@ clr   ref 0 0.5p
 .model sar_logic d_cosim(simulation="$ROOT/build/sar/sar_cosim.so" delay=100p)
 .include benches/logic.inc
 
-.save v(vdd) v(out) v(ref) v(in) v(done) v(rst_n) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(tend) v(trec)
+.save v(vdd) v(out) v(ref) v(in) v(xtop.xtop.in_r) v(done) v(rst_n) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(tend)
 
 .control
 set num_threads=1
 op
 let tend = v(tend)
-let trec = v(trec)
-tran 0.2n $&tend $&trec 5n
-write powerup.raw v(vdd) v(out) v(ref) v(in) v(done) v(rst_n) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
+tran 0.2n $&tend 0 5n
+write powerup.raw v(vdd) v(out) v(ref) v(in) v(xtop.xtop.in_r) v(done) v(rst_n) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 .endc
 .end

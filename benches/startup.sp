@@ -1,8 +1,12 @@
 poplar-sense startup: settling from a supply ramp
 * rst_n stays low, as the datasheet asks until its earliest rst_n rise
 .include cells/poplar.spice
-vdd   vdd 0 pwl(0 0 1u {vdd})
-iib   vdd ibias pwl(0 0 1u 10u)
+
+.param tramp = 1u
+* the run's end, in seconds, as a node voltage for the control section
+vtend tend 0 {tramp + 39u}
+vdd   vdd 0 pwl(0 0 {tramp} {vdd})
+iib   vdd ibias pwl(0 0 {tramp} 10u)
 rib   ibias 0 10meg
 rrst  rst_n 0 1k
 rclk  clk 0 1k
@@ -13,17 +17,19 @@ rb2   b2 0 1k
 rb3   b3 0 1k
 rb4   b4 0 1k
 rb5   b5 0 1k
-ipd   vdd in pwl(0 0 1u 3u)
+ipd   vdd in pwl(0 0 {tramp} 3u)
 cpd   in vdd 2p
 xtop  vdd 0 in out ref ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en poplar
 cl    out 0 0.5p
 clr   ref 0 0.5p
 ccmp  cmp 0 5f
-.save v(vdd) v(in) v(out) v(ref) v(xtop.xtop.vbp) v(xtop.xtop.vbn) v(xtop.xtop.vbn_dac)
+.save v(vdd) v(in) v(xtop.xtop.in_r) v(out) v(ref) v(xtop.xtop.vbp) v(xtop.xtop.vbn) v(xtop.xtop.vbn_dac) v(tend)
 
 .control
 set num_threads=1
-tran 5n 40u 0 20n uic
-write startup.raw v(vdd) v(in) v(out) v(ref) v(xtop.xtop.vbp) v(xtop.xtop.vbn) v(xtop.xtop.vbn_dac)
+op
+let tend = v(tend)
+tran 5n $&tend 0 20n uic
+write startup.raw v(vdd) v(in) v(xtop.xtop.in_r) v(out) v(ref) v(xtop.xtop.vbp) v(xtop.xtop.vbn) v(xtop.xtop.vbn_dac)
 .endc
 .end

@@ -23,7 +23,8 @@ def main():
     emit("code", code)
     emit("cal_us", (t_done - t_rst) * 1e6)
     emit("err_mv", 1e3 * window_mean(t, np.abs(out - ref), t[-1] - 0.2e-6, t[-1]))
-    emit("vfwd_v", float(np.max(tr["v(vdd)"].real - tr["v(in)"].real)))
+    supply = tr["v(vdd)"].real
+    emit("vfwd_v", max(float(np.max(supply - tr[name].real)) for name in ("v(in)", "v(xtop.xtop.in_r)")))
 
 
 if __name__ == "__main__":

@@ -37,6 +37,7 @@ def main():
         emit("final_" + name[2:-1].split(".")[-1] + "_v", final)
         worst = max(worst, ts - t90)
     emit("settle_us", worst * 1e6)
+    emit("vfwd_v", max(float(np.max(vdd - tr[name].real)) for name in ("v(in)", "v(xtop.xtop.in_r)")))
 
 
 if __name__ == "__main__":

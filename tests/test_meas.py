@@ -354,3 +354,22 @@ def test_pulse_memory_reads_the_tail(tmp_path, monkeypatch, capsys):
     _pulse_raw(tmp_path / "pulse.raw", 3.0, t_end=45e-6)
     with pytest.raises(MeasError):
         pulse.main()
+
+
+# an overload pulse
+
+def test_overload_figures_known_shift_and_tail():
+    from overload import overload_figures
+    t = np.linspace(0, 6e-6, 60001)
+    out = np.full(t.size, 0.9)
+    ref = np.full(t.size, 0.95)
+    out[(t >= 2e-6) & (t < 3e-6)] = 0.2
+    after = t >= 3e-6
+    out[after] = 0.9 - 0.5 * np.exp(-(t[after] - 3e-6) / 0.1e-6)
+    ref[(t >= 2.5e-6) & (t < 2.6e-6)] = 0.95 + 4e-3
+    swing, shift, left = overload_figures(t, out, ref, 2e-6, 3e-6, 1e-6)
+    assert swing == pytest.approx(0.7, rel=1e-6)
+    assert shift == pytest.approx(4e-3, rel=1e-6)
+    assert left == pytest.approx(0.5 * math.exp(-10), rel=1e-2)
+    with pytest.raises(MeasError):
+        overload_figures(t[t < 3.5e-6], out[t < 3.5e-6], ref[t < 3.5e-6], 2e-6, 3e-6, 1e-6)
