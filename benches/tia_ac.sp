@@ -3,6 +3,7 @@ poplar-sense tia_ac: transimpedance at 100 kHz and -3 dB bandwidth
 .include cells/bias.spice
 .include cells/dac.spice
 .include cells/comparator.spice
+.include cells/clamp.spice
 .include cells/poplar.spice
 .include benches/fixture.inc
 ipd   vdd in dc 3u ac 1

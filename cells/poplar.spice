@@ -9,6 +9,7 @@ xcore vdd vss in out fb in_r ref fb_r vbp vbn vbnc vbp vbn vbnc_r core
 xdac  vdd vss in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped dac
 * cmp = 1 when out is above ref: the DAC sinks too much, the bit under trial is cleared.
 xcmp  vdd vss out ref clk en cmp comparator
+xclamp vdd vss rst_n in out ref vbn clamp
 * Estimated wire loads of the long runs: out and ref to the comparator, the bias lines.
 cwo   out  vss 15f
 cwr   ref  vss 15f

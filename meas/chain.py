@@ -28,7 +28,12 @@ def main():
         if np.interp(2.95e-6, t, tr[f"v(b{k})"].real) > 0.5 * vdd:
             code += 1 << k
     emit("code", code)
-    emit("err_precal_mv", 1e3 * window_mean(t, np.abs(out - ref), 0.9e-6, 1.0e-6))
+    # out and ref sit at vdd while rst_n is low: the offset before calibration is the one the
+    # search meets, at code 0 in the 50 ns before its first trial
+    t_trial = rise_time(t, tr["v(b5)"].real, 0.5 * vdd, after=t_rst)
+    if t_trial is None:
+        raise MeasError("the first trial never comes")
+    emit("err_precal_mv", 1e3 * window_mean(t, np.abs(out - ref), t_trial - 50e-9, t_trial - 1e-9))
     emit("cal_us", (t_done - t_rst) * 1e6)
     emit("err_mv", 1e3 * window_mean(t, np.abs(out - ref), 2.9e-6, 3.0e-6))
     emit("idd_ua", -1e6 * window_mean(t, tr["i(vdd)"].real, 2.7e-6, 3.0e-6))
