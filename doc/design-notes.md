@@ -235,6 +235,54 @@ switch on out follows en (6.6 fF on out while en is low, 252 fF before); the one
 ungated phase. Giving each side its own phase first raised the kickback from 1.68 to 2.40 mV, the
 inherited drivers switching too early on half their load; they were resized for one side (1.55 mV).
 
+## Clamps
+
+**Wells released into forward bias.** (Hand-run decks and `signoff sim` on the extracted core.)
+At power-up the gate line starts at vdd with the supply, so the pair is off while the loads pull
+`out` and `ref` down, and Rf pulls the wells after them: vdd - in reached 0.82 V at slow, 0.74 V
+at typ and 0.62 V at fast, above 0.35 V for 2 to 3 us. A first clamp, pMOS switches from vdd to
+`in` and `in_r` while rst_n is low, held the wells within 0.11 V during the start-up, but at rst_n's
+rise the loops started from `out` and `ref` near vss: vdd - in_r reached 0.51 to 0.55 V for 0.1 us
+and `ref` was still 4 to 10 mV off at the MSB strobe, which put the power-up calibration at slow at
+code 32 instead of 30 (3.8 mV). Fix: the switches hold `out` and `ref` at vdd instead, and the
+wells follow through Rf, so that the loops settle from the reverse-biased side. The power-up
+bench ends at the chain's codes and the wells never pass their rest level after the rise.
+
+**The wells on a slow supply ramp.** (`signoff sim signoff/poplar.toml startup` and `powerup`,
+tramp=100u.) Between vdd = 0.40 and 0.50 V at ss and -40 C every switch on the supply is near its
+threshold while the loads' mirrors already conduct, so `out`, `ref` and the wells fall to vss for
+about 5 us: vdd - in and vdd - in_r reach 0.475 V at slow and 0.367 V at typ (0.22 V at fast; every
+1 us ramp stays under 0.12 V). Attempts, each run at the three corners: switches on `in` and `in_r`
+(0.475 V), switches on `out` and `ref` of 20 and 10 um (0.475 V) and of 80 and 40 um (0.469 V),
+switches on the wells and on `out` and `ref` together (0.449 V), the gate line pulled to vss while
+rst_n is low (0.462 V, and the calibration at typ moved two codes as the gate line settled after
+the rise), and the loads' cascode gates held at vss while rst_n is low (the TIA then held, but the
+replica's line escaped its pull-down, 0.475 V, and the calibration at typ ended at code 32 instead
+of 28). The junction's forward current at 0.47 V and -40 C is in the picoamperes. Not mended: the
+rows startup_forward_bias and powerup_forward_bias stay open at 100 us ramps (signoff/pending);
+the switches on `out` and `ref` are kept. A fix needs the loads held off at a supply where no
+switch conducts, which a supply monitor could give.
+
+**The bench's ibias above vdd.** The start-up and power-up benches drove ibias from an ideal
+current source with 10 MOhm beside it, which lifted the pin to 1.9 V while the bias cell could not
+yet take 10 uA on a slow ramp. A source on the same supply can't, so both benches now feed ibias
+from a source that runs out of compliance at vdd.
+
+**Overload reaches ref through the shared lines.** (`signoff sim signoff/poplar.toml
+tia_overload`.) A 100 uA pulse of 1 us drove `out` to 0.03 to 0.15 V, the load into triode (the
+shared load line moved 2.4 to 3.8 mV) and the wells 0.09 to 0.32 V above vdd (the gate line moved
+0.6 to 0.9 mV through the pair's gate-to-body capacitance): `ref` moved 14.5 mV at typ, 17.5 at
+slow and 9.8 at fast. Ideal clamps in the bench showed what is needed: a current from vdd into
+`out` below ref - 0.55 V left 3.1 to 5.7 mV (the wells still rose), a current from `in` to `out`
+1.3 to 1.8 mV. An nMOS from `in` to `out` with its gate on `ref` conducted at full scale (8.6 kOhm
+over 31 to 33 uA at typ). Fix: the nMOS's gate is a diode copy's level above `lo`, a rppd drop
+below vdd, so that the clamp's level follows Rf's corner and its threshold. Swept at 250 to 380
+squares: 340 squares leaves `ref` 2.13 mV (typ), 1.55 (fast) and 6.00 (slow) off, with 10.58 kOhm
+over 31 to 33 uA at ff, 1.0 V, 85 C; 300 squares gave 4.85 mV at slow but 9.69 kOhm there. A
+stiffer load line (100 kOhm filter) did not move the slow figure. At slow full scale leaves
+`out` about 90 mV above the load's floor, less than a threshold clamp needs between off and 70
+uA. Not mended: overload_reference_shift stays open at slow (signoff/pending).
+
 ## Behavioural model
 
 **A second operating point below vss.** The first two-node model's load was (ibranch + (v(out) -
