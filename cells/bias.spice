@@ -94,10 +94,22 @@ xswn2 ibias rst  vbn  vss  sg13_lv_nmos w=4u l=0.13u
 * off ref and the gate line's kick reaches ref smoothed
 xcrf  ref   vdd  cap_cmim w=115.5u l=115.5u
 
-* dac reference, 32 copies of the unit sink at 5 uA
-* Filtered, since at code 28 its noise reaches `in` almost as it is. 5 uA rather than 1.25 uA
+* dac reference, 32 copies of the unit sink at 6.25 uA
+* Filtered, since at mid-code its noise reaches `in` almost as it is. 6.25 uA rather than 1.25 uA
 * charges the filter's 15 pF within the start-up time.
-xmpd  vnd   vpm vdd  vdd  sg13_lv_pmos w=16u l=2u ng=8
+* The current comes from 10 pedestal units on vbp_ped, cascoded like the pedestal reference. Fed
+* from vpm it moved by 37 % per volt of vdd at typ, since xmn1 has no cascode, and the DAC with it.
+xmpd1 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpd2 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpd3 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpd4 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpd5 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpd6 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpd7 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpd8 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpd9 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpd10 pdd  vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpdc vnd   vcg  pdd  vdd  sg13_lv_pmos w=20u l=1u ng=10
 xrfd  vnd   vbn_dac vss rppd w=0.5u l=1923u
 xcfd  vbn_dac vss cap_cmim w=100u l=100u
 * bypass while rst_n is low, both halves: vbn_dac sits near mid-supply, where a lone nMOS has

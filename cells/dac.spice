@@ -1,7 +1,7 @@
 * poplar-sense dac: 6-bit binary-weighted steered nMOS current dac with its opposing pMOS pedestal
 * Hand-written. The net sink from `in` runs from about -2.6 uA (code 0, the pedestal alone) to
-* about +9.8 uA (code 63), so offsets of either sign can be nulled.
-* The bias cell feeds vbn_dac from 8 diode-connected copies of the unit sink and vbp_ped from a
+* about +9.7 uA (code 63), so offsets of either sign can be nulled.
+* The bias cell feeds vbn_dac from 32 diode-connected copies of the unit sink and vbp_ped from a
 * pedestal unit whose drain is held at the level of `in`. Nothing here draws DC from either line.
 
 .subckt dac vdd vss in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped
@@ -20,21 +20,45 @@ xi4n nb4 b4 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xi5p nb5 b5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xi5n nb5 b5 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* steering switches, on to `in`, off to vdd
-* The units never switch off. Widths grow with the weight so that each switch stays a weak
-* cascode and t<k> sits above the units' saturation voltage at 1.0 V, slow.
-xs0 in  b0  t0 vss sg13_lv_nmos w=0.3u l=0.13u
+* steering switches, on to the cascode's source, off to vdd
+* The units never switch off. An on switch is in triode, so the units' drains sit at the
+* cascode's source and not a gate voltage below the bits' high level, which is vdd.
+xs0 sc  b0  t0 vss sg13_lv_nmos w=0.3u l=0.13u
 xd0 vdd nb0 t0 vss sg13_lv_nmos w=0.3u l=0.13u
-xs1 in  b1  t1 vss sg13_lv_nmos w=0.3u l=0.13u
+xs1 sc  b1  t1 vss sg13_lv_nmos w=0.3u l=0.13u
 xd1 vdd nb1 t1 vss sg13_lv_nmos w=0.3u l=0.13u
-xs2 in  b2  t2 vss sg13_lv_nmos w=0.3u l=0.13u
+xs2 sc  b2  t2 vss sg13_lv_nmos w=0.3u l=0.13u
 xd2 vdd nb2 t2 vss sg13_lv_nmos w=0.3u l=0.13u
-xs3 in  b3  t3 vss sg13_lv_nmos w=0.6u l=0.13u
+xs3 sc  b3  t3 vss sg13_lv_nmos w=0.6u l=0.13u
 xd3 vdd nb3 t3 vss sg13_lv_nmos w=0.6u l=0.13u
-xs4 in  b4  t4 vss sg13_lv_nmos w=1.2u l=0.13u
+xs4 sc  b4  t4 vss sg13_lv_nmos w=1.2u l=0.13u
 xd4 vdd nb4 t4 vss sg13_lv_nmos w=1.2u l=0.13u
-xs5 in  b5  t5 vss sg13_lv_nmos w=2.4u l=0.13u
+xs5 sc  b5  t5 vss sg13_lv_nmos w=2.4u l=0.13u
 xd5 vdd nb5 t5 vss sg13_lv_nmos w=2.4u l=0.13u
+
+* cascode, shared by every bit that is on
+* Its gate line vgc is ground-referenced and held by 1 pF, so sc is quiet at 10 MHz. vgc is one
+* pedestal unit's 0.625 uA in a 0.3u/30u diode: 0.78 to 0.84 V, which leaves the units 0.37 V at
+* slow and the cascode 0.42 V. 16 um, since a wider cascode took bandwidth from the TIA.
+xpgc vgc  vbp_ped vdd vdd sg13_lv_pmos w=5u l=16u
+xngc vgc  vgc  vss  vss sg13_lv_nmos w=0.3u l=30u
+xcgc vgc  vss  cap_cmim w=26u l=26u
+xcc  in   vgc  sc   vss sg13_lv_nmos w=16u l=0.3u ng=4
+
+* supply feed-forward into `in`
+* The wells of the TIA's pair load `in` with about 0.4 pF to vss, and `in` follows vdd, so vdd
+* draws j w C v through Rf. This cmim returns the like current through the cascode. The 10 kOhm
+* in series makes it lag by 19 degrees at 10 MHz, as the error does through the TIA, and keeps
+* the cmim from loading `in` at the TIA's bandwidth.
+xcsc vdd  scr  cap_cmim w=19u l=19u
+xrsc scr  sc   vss rppd w=1u l=38u
+
+* bleed, four units in series
+* About a quarter of a unit, always on, so that sc is held at code 0 as well.
+xub_0 sc   vbn_dac ub1 vss sg13_lv_nmos w=0.3u l=40u
+xub_1 ub1  vbn_dac ub2 vss sg13_lv_nmos w=0.3u l=40u
+xub_2 ub2  vbn_dac ub3 vss sg13_lv_nmos w=0.3u l=40u
+xub_3 ub3  vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
 
 * unit sinks, 0.3u/40u
 * Strong inversion keeps the channel noise near half of 2qI (code 45 makes about 0.67 pA/rtHz, a

@@ -259,6 +259,17 @@ def integrated_noise(f, density, f0, f1):
     return float(math.sqrt(np.trapezoid(db ** 2 * fb, np.log(fb))))
 
 
+def rejection_db(f, h, f0, f1=None):
+    """Rejection in dB (positive when rejected) of the response h to a unit source: -20 log10 |h|
+    at f0, or at the largest |h| from f0 to f1, the band's ends interpolated in log-log."""
+    f, h = _check_freq(f, h)
+    mag = np.abs(h)
+    if np.any(mag <= 0):
+        raise MeasError("a response of zero has no rejection in dB")
+    peak = spot_noise(f, mag, f0) if f1 is None else band_max(f, mag, f0, f1)
+    return -20 * math.log10(peak)
+
+
 # Transient figures
 
 def window_mean(t, y, t0, t1):

@@ -368,3 +368,51 @@ def test_pulse_memory_reads_the_tail(tmp_path, monkeypatch, capsys):
     _pulse_raw(tmp_path / "pulse.raw", 3.0, t_end=45e-6)
     with pytest.raises(MeasError):
         pulse.main()
+
+
+# supply rejection
+
+def test_rejection_of_a_zero_and_a_pole():
+    from poplar_meas import rejection_db
+    f = _freqs(per_decade=40, f0=1e3, f1=30e6)
+    h = 0.02 * (1 + 1j * f / 100e3) / (1 + 1j * f / 10e6)
+    # |h| rises through the band, so the worst is at its top end
+    low = -20 * math.log10(abs(0.02 * (1 + 1j) / (1 + 0.01j)))
+    assert rejection_db(f, h, 1e3, 100e3) == pytest.approx(low, abs=0.01)
+    assert rejection_db(f, h, 10e6) == pytest.approx(-20 * math.log10(abs(0.02 * (1 + 100j) / (1 + 1j))), abs=0.01)
+    assert rejection_db(f, h, 1e3) == pytest.approx(-20 * math.log10(0.02), abs=0.01)
+
+
+def test_rejection_takes_a_peak_inside_the_band():
+    from poplar_meas import rejection_db
+    f = _freqs(per_decade=40, f0=1e3, f1=30e6)
+    h = 0.01 + 0.05 * np.exp(-np.log10(f / 10e3) ** 2 / 0.005)
+    assert rejection_db(f, h, 1e3, 100e3) == pytest.approx(-20 * math.log10(0.06), abs=0.02)
+    with pytest.raises(MeasError):
+        rejection_db(f, h, 1e3, 100e6)
+    with pytest.raises(MeasError):
+        rejection_db(f, np.zeros(f.size), 10e6)
+
+
+def _supply_raw(path, out, ref, f):
+    write_raw(path, "AC Analysis", ["frequency", "v(out)", "v(ref)"], ["frequency", "voltage", "voltage"],
+              [f, out, ref], cplx=True)
+
+
+def test_supply_post_reads_both_runs(tmp_path, monkeypatch, capsys):
+    import supply
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    f = _freqs(per_decade=40, f0=1e3, f1=30e6)
+    ref = np.full(f.size, 0.98 + 0j)
+    _supply_raw(tmp_path / "supply_vdd.raw", ref + 0.01 * (1 + 1j * f / 100e3), ref, f)
+    _supply_raw(tmp_path / "supply_quiet.raw", ref + 0.05, ref, f)
+    supply.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rej_low_db"]) == pytest.approx(-20 * math.log10(0.01 * math.sqrt(2)), abs=0.01)
+    assert float(printed["rej_10m_db"]) == pytest.approx(-20 * math.log10(0.01 * abs(1 + 100j)), abs=0.01)
+    assert float(printed["rej_out_1k_db"]) == pytest.approx(-20 * math.log10(abs(0.99 + 1e-4j)), abs=0.001)
+    assert float(printed["rej_low_quiet_db"]) == pytest.approx(-20 * math.log10(0.05), abs=0.01)
+    assert float(printed["rej_10m_quiet_db"]) == pytest.approx(-20 * math.log10(0.05), abs=0.01)
+    os.remove(tmp_path / "supply_quiet.raw")
+    with pytest.raises(MeasError):
+        supply.main()

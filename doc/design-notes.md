@@ -133,6 +133,103 @@ stretch is missed at ss, 1.0 V, 85 C (18.7 MHz) and at tt with bcs passives (19.
 transimpedance falls to 80.52 dBOhm at ss with bcs passives and the whole loop's margin to 51.8
 degrees at ff with wcs passives; every row still holds there.
 
+## Supply rejection
+
+Figures in this section come from `signoff sim signoff/poplar.toml supply --corner C --samples 0` on
+the extracted core, unless a note names a hand run. Hand runs are copies of the supply deck that
+signoff wrote for typ with 2 pF, changed as the note says, on the same netlists. The rejection is
+that of `out - ref` for 1 V on vdd, positive when rejected (rows: at least 30 dB from 1 kHz to 100
+kHz, at least 12 dB at 10 MHz).
+
+**The figures before the change.** With the cathode on vdd (typ / slow / fast, 2 pF): 33.3 / 28.7 /
+37.1 dB from 1 kHz to 100 kHz and 9.0 / 8.1 / 9.9 dB at 10 MHz (3 pF: 8.8 / 8.0 / 9.9). The low band
+was set by the DAC: at code 0 it read 56.8 dB.
+
+**The bits held still in the benches.** The fixture drove the bits from the parameter vdd, so they
+held still under AC on vdd, while the logic's outputs follow the supply. With the bits on the node
+vdd the low band read 32.3 dB at typ and 27.6 dB at slow (hand runs). Fix: the fixture's bit sources
+take v(vdd), which leaves every other bench's operating point as it was.
+
+**The DAC's reference followed the supply.** A hand run with AC on vdd at 1 kHz showed vbn_dac
+moving by 68 mV per volt at typ (81 at slow), and the DAC reference's pMOS current by 2.26 uA per
+volt of about 6.2 uA. xmn1, the feed of the pMOS mirror, has no cascode (see Bias), and the
+reference's own pMOS had vdd - 0.56 V across it. The steering switches, whose gates are the bits'
+high level, added less: with the bits held still the change below gave 55.2 dB at typ and 54.9 dB at
+slow, with the bits moving 47.1 and 43.4 dB (hand runs, eight reference units). Fix: the DAC
+reference takes 10 pedestal units on vbp_ped, cascoded by vcg like the pedestal reference, and so
+mirrors ibias through nMOS alone. Ten units give 6.25 uA and an LSB of 191 / 195 / 198 nA (dac),
+close to the 193 nA that the calibration records and the model use. Eight units (5 uA, 156 nA) left
+the filter settling in 8.3 us at slow in the start-up bench.
+
+**The 10 MHz error.** At 10 MHz, `in` follows vdd, and the wells' capacitance to vss (about 0.4 pF)
+draws j w C v through Rf: out moved by 1.32 and ref by 0.96, and out - ref by 0.36 at +11 degrees
+(hand run). The well current leads vdd by 90 degrees and the transimpedance lags by about 80 at 10
+MHz. An ideal current of j w 0.4 pF times v(vdd) into `in` gave 14.4 dB, and the same through a
+first-order high-pass at 30 MHz gave 19.8 dB (hand runs): the correction must lead vdd by 60 to 90
+degrees, and it must not load `in`.
+
+**First attempt: the pedestal's gate held to vss.** The pedestal's gate was fed from vbp_ped through
+8 kOhm with 10 pF to vss, so that the pedestal's Vsg follows vdd above about 2 MHz and its current
+into `in` rises with the supply. Hand runs gave 1.1 dB at 10 MHz (0.1 to 0.8 dB with 4 to 16 kOhm
+and 10 to 20 pF) and 21 to 27 dB in the low band. The pedestal's current is in phase with vdd, 90
+degrees from what is needed, so it added to the error. Not kept.
+
+**Second attempt: a cascode for each bit.** A cascode on vbnc between each bit's units and its
+steering pair (1 um a unit, L = 0.5 um), with a cmim from vdd to each cascode's source in proportion
+to the weight (10 and 20 fF a unit), returns a capacitor's current into `in` through the bits that
+are on. Hand runs gave 15.6 and 16.8 dB at typ, but the current returned grows with the code, and
+the units sat in their knee at slow (low band 36.3 to 42.4 dB against 43.4 dB without the cascodes).
+Not kept.
+
+**Third attempt: one cascode for every bit that is on.** The on switches steer into the source of a
+single cascode whose drain is `in`, and 0.54 pF of cmim from vdd to that source returns a
+capacitor's current whatever the code. With the cascode on vbnc (64 um) the runs gave at least 16.3
+/ 17.1 / 17.7 dB at 10 MHz, and with 0.45 pF 14.0 to 20.7 dB for dark currents of 0 to 6 uA (codes
+16 to 58, hand runs). The units' drains sat at 0.23 V at slow, where the DAC's INL reached 0.57 LSB
+(dac_sweep, eight reference units), and the source floated at code 0, so the model bench's operating
+point there needed gmin stepping and its log broke the fit's reading of it.
+
+**What was kept.** The third attempt with a gate line of its own (vgc, one pedestal unit's 0.625 uA
+in a 0.3u/30u diode, 0.78 to 0.84 V, 1 pF to vss), a 16 um cascode, a bleed of four units in series
+that holds the source at code 0, and 10 kOhm of rppd in series with the 0.54 pF. The resistor makes
+the returned current lag by 19 degrees at 10 MHz, which the hand runs had shown to help, and keeps
+the cmim from loading `in` at the TIA's bandwidth (typ, hand runs: 19.99 MHz without the cmim, 19.87
+with it alone, 19.90 with the resistor). The units' drains now sit at 0.49 / 0.37 / 0.61 V, and
+dac_sweep gives at most 0.022 LSB of DNL and 0.064 LSB of INL (slow).
+
+| figure (dB) | typ 0.5 / 2 / 3 pF | slow 0.5 / 2 / 3 pF | fast 0.5 / 2 / 3 pF |
+|---|---|---|---|
+| 1 kHz to 100 kHz, cathode on vdd | 52.0 / 51.5 / 51.1 | 46.1 / 46.1 / 46.1 | 53.5 / 53.0 / 52.7 |
+| 10 MHz, cathode on vdd | 27.1 / 32.6 / 23.9 | 21.2 / 36.4 / 29.0 | 30.2 / 26.8 / 22.5 |
+| 1 kHz to 100 kHz, cathode still | 53.9 / 37.8 / 33.8 | 46.1 / 36.9 / 33.0 | 54.8 / 38.5 / 34.6 |
+| 10 MHz, cathode still | 8.0 / -3.7 / -6.7 | 7.0 / -4.7 / -7.8 | 8.4 / -2.8 / -5.8 |
+
+With the cathode held still, the photodiode carries the supply across itself, and its own current j
+w Cpd v through the transimpedance sets both figures. Nothing on the chip's side can cancel it for
+every Cpd. `out` alone follows vdd within 0.1 dB at 1 kHz.
+
+**Slow and hot.** At ss, 1.0 V, 85 C (`signoff sim design/design.toml supply --corner slow_hot`) the
+rows' figures are 33.8 dB and at least 16.0 dB, against 29.3 and 7.3 dB before the change. The
+pedestal reference's cascode (xmc4) has only 0.09 V there, since vbp_ped sits at 0.40 V, so its
+sink's drain moves by 0.21 V per volt of vdd and vbp_ped with it. The pedestal and now the DAC
+reference both follow. It is left as it is. At ff, 1.0 V, 85 C the figures are 46.8 and 19.5 dB.
+
+**Costs.** The stretch bandwidth at typ fell from 20.10 to 19.90 MHz (tia_ac; slow 20.29, fast
+20.39); the bias change alone gave 20.05 MHz and the cascode with its cmim the rest (hand runs).
+Start-up takes 6.3 / 7.2 / 6.4 us in place of 4.9 / 5.7 / 5.1 us, because the DAC reference now
+waits for the pedestal reference, which waits for vbnc. The code-0 sink is 50 nA smaller for the
+bleed (-2.51 uA at typ). The noise band is 4.37 / 3.85 / 4.77 pA/rtHz (was 4.38 / 3.87 / 4.78) and
+the noise at 10 MHz at fast rose from 4.60 to 4.71 pA/rtHz, the resistor's own noise through the
+cmim.
+
+The chain at typ ends at code 27 with 1.54 mV (was 28 and 0.36 mV) and draws 352.1 uA (was 351.1).
+Rerun after the change at typ, slow and fast: supply, dac, dac_sweep, tia_ac, tia_noise,
+replica_loop, tia_pulse, tia_fwd, startup, tia_loop, tia_loop_fs and tia_step, with every row met
+but the stretch rows (the noise stretch was missed at typ and fast before); at typ only: chain,
+model and search_model; powerup with a 1 us ramp at typ, slow and fast (codes 27 / 28 / 26, 1.58 /
+1.22 / 1.46 mV) and with a 100 us ramp at slow (code 28, 2.02 mV). Not rerun: the mismatch rows and
+the crossings other than the DAC's range and the supply bench.
+
 ## Layout of the core
 
 **Pins past the end of their metal.** The first drawn core had four Pin.f_M3 errors in the kit's
