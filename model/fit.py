@@ -42,6 +42,7 @@ SEARCH_DEFAULTS = {"search_start": "-4u", "search_step": "2u", "search_cases": "
 CODES = 64
 
 STAGE = ("gmb", "ro", "rf", "cf", "cin", "co", "tau")
+CLIP = ("ibranch", "vknee", "vclamp", "gclamp", "clamp_width")
 
 
 # checks
@@ -209,47 +210,89 @@ def _softplus(x, width):
     return width * np.logaddexp(0.0, x / width)
 
 
-def out_level(inet, p, vdd):
-    """out at DC for a net current into `in`, by the model's own equations: stack and load as in
-    poplar.va, all input current through rf."""
+def load_current(v, p, rest):
+    """The load's current at out = v, as in poplar.va: a line through ibranch at rest, less the
+    floor's own slope there, times the floor."""
+    floor_rest = 1 - math.exp(-rest / p["vknee"])
+    line = 1 / p["ro"] - p["ibranch"] * math.exp(-rest / p["vknee"]) / (p["vknee"] * floor_rest)
+    if v > 0:
+        current = (p["ibranch"] + (v - rest) * line) * (1 - math.exp(-v / p["vknee"]))
+    else:
+        current = (p["ibranch"] - rest * line) * v / p["vknee"]
+    return current / floor_rest
+
+
+def clamp_current(v, p, vdd):
+    """The clamp's current from in to out at out = v."""
+    return p["gclamp"] * _softplus(vdd - p["vclamp"] - v, p["clamp_width"])
+
+
+def clamp_conductance(v, p, vdd):
+    """The clamp's conductance at out = v, the slope of clamp_current."""
+    return p["gclamp"] * 0.5 * (1 + math.tanh((vdd - p["vclamp"] - v) / (2 * p["clamp_width"])))
+
+
+def dc_levels(inet, p, vdd):
+    """(in, out) at DC for a net current into `in`, by the model's own equations: stack, load and
+    clamp as in poplar.va, and what the clamp does not carry flows through rf."""
     rest = vdd - p["vf"]
 
-    def load(v):
-        if v > 0:
-            current = (p["ibranch"] + (v - rest) / p["ro"]) * (1 - math.exp(-v / p["vknee"]))
-        else:
-            current = (p["ibranch"] - rest / p["ro"]) * v / p["vknee"]
-        return current / (1 - math.exp(-rest / p["vknee"]))
+    def level_in(v):
+        return v + p["rf"] * (inet - clamp_current(v, p, vdd))
 
     def balance(v):
-        stack = _softplus(p["ibranch"] - p["gmb"] * (v + inet * p["rf"] - rest), 0.05 * p["ibranch"])
-        return load(v) - stack - inet
+        stack = _softplus(p["ibranch"] - p["gmb"] * (level_in(v) - rest), 0.05 * p["ibranch"])
+        return load_current(v, p, rest) - stack - inet
 
-    return brentq(balance, -1.0, vdd + 2.0, xtol=1e-9)
+    out = brentq(balance, -1.0, vdd + 2.0, xtol=1e-9)
+    return level_in(out), out
 
 
-def fit_clip(inet, vout, p, vdd):
-    """(ibranch, vknee, rms error in V) of the output's swing limit, fitted to out at DC over a
-    sweep of input current that drives out into its floor."""
+def out_level(inet, p, vdd):
+    return dc_levels(inet, p, vdd)[1]
+
+
+def fit_clip(inet, vin, vout, p, vdd):
+    """({ibranch, vknee, vclamp, gclamp, clamp_width}, rms error of out in V, rms error of in in V)
+    of the output's swing limit, the clamp beside the load's floor, fitted to out at DC over a
+    sweep of input current that drives out into them."""
     inet = np.asarray(inet, dtype=float)
+    vin = np.asarray(vin, dtype=float)
     vout = np.asarray(vout, dtype=float)
-    _finite("clip fit", inet, vout)
-    if inet.shape != vout.shape or inet.size < 6:
+    _finite("clip fit", inet, vin, vout)
+    if not inet.shape == vin.shape == vout.shape or inet.size < 6:
         raise MeasError("clip fit: needs six points of equal-length data")
-    if np.min(vout) > 0.5 * (vdd - p["vf"]):
+    rest = vdd - p["vf"]
+    if np.min(vout) > 0.5 * rest:
         raise MeasError("clip fit: the sweep never takes out below half its rest level")
 
-    def error(x):
-        q = dict(p, ibranch=math.exp(x[0]), vknee=math.exp(x[1]))
-        return np.array([out_level(i, q, vdd) for i in inet]) - vout
+    def levels(x):
+        q = dict(p, **dict(zip(CLIP, np.exp(x))))
+        return q, np.array([dc_levels(i, q, vdd) for i in inet])
 
-    # the load must sink more than its output conductance does at vss
-    least = 1.05 * (vdd - p["vf"]) / p["ro"]
-    start = max(250e-6, 2 * least)
-    result = least_squares(error, np.log([start, 0.08]), method="trf",
-                           bounds=(np.log([least, 5e-3]), np.log([max(10e-3, 2 * start), 1.0])), xtol=1e-10)
-    ibranch, vknee = (float(v) for v in np.exp(result.x))
-    return ibranch, vknee, float(np.sqrt(np.mean(result.fun ** 2)))
+    def error(x):
+        return levels(x)[1][:, 1] - vout
+
+    # The load must sink more than its output conductance does at vss. The upper bounds on ibranch
+    # and vknee keep the floor's slope at rest under 3 % of 1/ro, so the load's line stays rising.
+    least = 1.05 * rest / p["ro"]
+    lower = [least, 5e-3, p["vf"] + 0.1, 1e-6, 5e-3]
+    upper = [10 * least, rest / 8, vdd + 0.5, 0.1, 0.1]
+    # the clamp's level starts 50 mV above the sweep's lowest out
+    depth = float(np.clip(vdd - np.min(vout) - 0.05, 1.01 * lower[2], upper[2] / 1.01))
+    start = [min(max(250e-6, 2 * least), 5 * least), min(0.05, rest / 10), depth, 1e-3, 0.03]
+    result = least_squares(error, np.log(start), method="trf", bounds=(np.log(lower), np.log(upper)),
+                           xtol=1e-10)
+    q, got = levels(result.x)
+    clip = {k: float(q[k]) for k in CLIP}
+
+    # the clamp must leave the small signal at rest alone
+    at_rest = clamp_conductance(rest, clip, vdd)
+    if at_rest * p["ro"] > 1e-3:
+        raise MeasError(f"clip fit: the clamp conducts {at_rest * 1e6:.3g} uS at rest")
+    rms_out = float(np.sqrt(np.mean((got[:, 1] - vout) ** 2)))
+    rms_in = float(np.sqrt(np.mean((got[:, 0] - vin) ** 2)))
+    return clip, rms_out, rms_in
 
 
 # dac and search
@@ -408,7 +451,7 @@ def _analyses(tag, dc_codes):
 
 def top_deck(header, netlist, dc_codes):
     """The analog top as transistors in the calibrated fixture: search, then the responses at
-    every photodiode, noise, a DC sweep into the clip, a full-scale step and levels at codes."""
+    every photodiode, noise, a DC sweep into overload, a full-scale step and levels at codes."""
     front = [
         f".include {netlist}",
         f".include {ROOT}/cells/poplar.spice",
@@ -636,10 +679,11 @@ def main():
     inoise, icorner, enoise, noise_rms = fit_noise(f, density, gain, skip=NOISE_CHECKS)
     params.update(inoise=inoise, icorner=icorner, enoise=enoise)
 
-    # clip, on the DC sweep into out's floor
-    current, _, vout = transistors.sweep
-    ibranch, vknee, clip_rms = fit_clip(current - isink[f"isink_{dark}"] + ioffset, vout, params, vdd)
-    params.update(ibranch=ibranch, vknee=vknee, ipedestal=pedestal, ilsb=lsb)
+    # clamp and floor, on the DC sweep into overload
+    current, vin, vout = transistors.sweep
+    sweep_inet = current - isink[f"isink_{dark}"] + ioffset
+    clip, clip_rms, clip_in_rms = fit_clip(sweep_inet, vin, vout, params, vdd)
+    params.update(clip, ipedestal=pedestal, ilsb=lsb)
 
     card = model_card(params)
     with open(os.path.join(folder, "poplar_fit.mod"), "w") as fh:
@@ -683,6 +727,7 @@ def main():
     emit("fit_error_pct", fit_rms * 100)
     emit("noise_fit_error_pct", noise_rms * 100)
     emit("clip_fit_error_mv", clip_rms * 1e3)
+    emit("clip_in_error_mv", clip_in_rms * 1e3)
     emit("gmb_ms", stage["gmb"] * 1e3)
     emit("ro_kohm", stage["ro"] / 1e3)
     emit("rf_kohm", stage["rf"] / 1e3)
@@ -696,8 +741,11 @@ def main():
     emit("inoise_pa", inoise * 1e12)
     emit("icorner_khz", icorner / 1e3)
     emit("enoise_nv", enoise * 1e9)
-    emit("ibranch_ua", ibranch * 1e6)
-    emit("vknee_mv", vknee * 1e3)
+    emit("ibranch_ua", clip["ibranch"] * 1e6)
+    emit("vknee_mv", clip["vknee"] * 1e3)
+    emit("clamp_level_mv", (vdd - clip["vclamp"]) * 1e3)
+    emit("gclamp_ms", clip["gclamp"] * 1e3)
+    emit("clamp_width_mv", clip["clamp_width"] * 1e3)
     emit("vf_mv", params["vf"] * 1e3)
     emit("vrep_mv", params["vrep"] * 1e3)
     emit("ioffset_na", ioffset * 1e9)

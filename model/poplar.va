@@ -17,6 +17,11 @@ module poplar_model(vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp
     parameter real ibranch = 250e-6 from (0:inf);
     parameter real vknee = 0.08 from (0:inf);
 
+    // overload clamp: from in to out once out falls vclamp below vdd
+    parameter real vclamp = 0.85 from (0:inf);
+    parameter real gclamp = 1e-3 from [0:inf);
+    parameter real clamp_width = 0.03 from (0:inf);
+
     // feedback, and the capacitance of each node less the photodiode and the load
     parameter real rf = 14e3 from (0:inf);
     parameter real cf = 0.15e-12 from [0:inf);
@@ -44,7 +49,18 @@ module poplar_model(vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp
     parameter real cmp_width = 0.2e-3 from (0:inf);
     parameter real rcmp = 1e3 from (0:inf);
 
-    real supply, rest, vbody, stack, load, code;
+    real supply, rest, vbody, stack, floor_rest, gline, load, clamp, code;
+
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 0.0)
+                softplus = x + ln(1.0 + exp(-x));
+            else
+                softplus = ln(1.0 + exp(x));
+        end
+    endfunction
 
     analog function real bit_level;
         input vbit, vsupply, width;
@@ -73,17 +89,27 @@ module poplar_model(vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp
         // node out: the stack sources ibranch less gmb times the wells' rise and never sinks; the
         // load sinks ibranch plus the output conductance, and falls to zero as out reaches vss,
         // which limits the swing. ibranch must exceed rest / ro.
-        stack = ibranch - gmb * V(well);
-        stack = 0.05 * ibranch * ln(1.0 + limexp(stack / (0.05 * ibranch)));
+        stack = 0.05 * ibranch * softplus((ibranch - gmb * V(well)) / (0.05 * ibranch));
+
+        // The floor's own slope at rest is taken off the load's line, so the output conductance at
+        // rest is 1/ro whatever ibranch and vknee are. vknee must stay well under rest for the line
+        // to keep a positive slope.
+        floor_rest = 1.0 - exp(-rest / vknee);
+        gline = 1.0 / ro - ibranch * exp(-rest / vknee) / (vknee * floor_rest);
         // below vss the load keeps its slope at vss, so that every level has one solution
         if (V(out, vss) > 0.0)
-            load = (ibranch + (V(out, vss) - rest) / ro) * (1.0 - exp(-V(out, vss) / vknee));
+            load = (ibranch + (V(out, vss) - rest) * gline) * (1.0 - exp(-V(out, vss) / vknee));
         else
-            load = (ibranch - rest / ro) * V(out, vss) / vknee;
-        load = load / (1.0 - exp(-rest / vknee));
+            load = (ibranch - rest * gline) * V(out, vss) / vknee;
+        load = load / floor_rest;
+
         I(vdd, out) <+ stack;
         I(out, vss) <+ load;
         I(out, vss) <+ ddt(co * V(out, vss));
+
+        // overload clamp
+        clamp = gclamp * clamp_width * softplus((supply - vclamp - V(out, vss)) / clamp_width);
+        I(in, out) <+ clamp;
 
         // feedback
         I(in, out) <+ V(in, out) / rf + ddt(cf * V(in, out));

@@ -159,8 +159,13 @@ def test_levels_from_lines():
         fit.fit_levels(inet, vdd_in, -out_in)
 
 
-def _clip_stage():
-    return dict(STAGE, vf=0.2, ibranch=290e-6, vknee=0.09)
+def _clip_stage(**clamp):
+    # no clamp unless given: gclamp 0
+    return {**STAGE, "vf": 0.2, "ibranch": 290e-6, "vknee": 0.09, "vclamp": 0.85, "gclamp": 0.0,
+            "clamp_width": 0.03, **clamp}
+
+
+CLAMP = {"vclamp": 0.85, "gclamp": 0.8e-3, "clamp_width": 0.028}
 
 
 def test_out_level_by_hand():
@@ -173,23 +178,79 @@ def test_out_level_by_hand():
     assert 0 < fit.out_level(150e-6, p, 1.2) < 0.2
 
 
+def test_clamp_by_hand():
+    p = _clip_stage(**CLAMP)
+    # the clamp's level is 1.2 - 0.85 = 0.35 V: there it carries gclamp width ln 2 at half its slope
+    assert fit.clamp_current(0.35, p, 1.2) == pytest.approx(0.8e-3 * 0.028 * math.log(2), rel=1e-9)
+    assert fit.clamp_conductance(0.35, p, 1.2) == pytest.approx(0.4e-3, rel=1e-9)
+    # 0.2 V below its level it is a line of slope gclamp from the level
+    assert fit.clamp_current(0.15, p, 1.2) == pytest.approx(0.8e-3 * 0.2, rel=1e-3)
+    # at rest it is off
+    assert fit.clamp_conductance(1.0, p, 1.2) < 1e-12
+    # at 150 uA the clamp holds out above its level less 0.2 V, where 160 uA would flow
+    vin, vout = fit.dc_levels(150e-6, p, 1.2)
+    assert 0.15 < vout < 0.35
+    assert (vin - vout) / p["rf"] + fit.clamp_current(vout, p, 1.2) == pytest.approx(150e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("clip", [
+    {"ibranch": 290e-6, "vknee": 0.09},
+    {"ibranch": 90e-6, "vknee": 0.01},
+    {"ibranch": 875e-6, "vknee": 0.125, "vclamp": 0.5, "gclamp": 5e-3, "clamp_width": 0.02},
+])
+def test_small_signal_at_rest_ignores_the_clip(clip):
+    # the slope of out at rest is the two-node stage's zt, whatever the floor and the clamp
+    p = dict(_clip_stage(**CLAMP), **clip)
+    step = 1e-8
+    slope = (fit.out_level(step, p, 1.2) - fit.out_level(-step, p, 1.2)) / (2 * step)
+    assert slope == pytest.approx(-fit.transimpedance(p), rel=1e-4)
+
+
+def _sweep(p, top=120e-6):
+    inet = np.arange(0, top, 2e-6)
+    levels = np.array([fit.dc_levels(i, p, 1.2) for i in inet])
+    return inet, levels[:, 0], levels[:, 1]
+
+
+def _start(p):
+    return {k: v for k, v in p.items() if k not in fit.CLIP}
+
+
 def test_clip_fit_recovers_the_load():
     p = _clip_stage()
-    inet = np.arange(0, 120e-6, 2e-6)
-    vout = np.array([fit.out_level(i, p, 1.2) for i in inet])
-    start = {k: v for k, v in p.items() if k not in ("ibranch", "vknee")}
-    ibranch, vknee, rms = fit.fit_clip(inet, vout, start, 1.2)
-    assert ibranch == pytest.approx(290e-6, rel=0.01)
-    assert vknee == pytest.approx(0.09, rel=0.01)
-    assert rms < 1e-4
+    inet, vin, vout = _sweep(p)
+    clip, rms, rms_in = fit.fit_clip(inet, vin, vout, _start(p), 1.2)
+    assert clip["ibranch"] == pytest.approx(290e-6, rel=0.01)
+    assert clip["vknee"] == pytest.approx(0.09, rel=0.01)
+    assert rms < 1e-4 and rms_in < 1e-3
+
+
+def test_clip_fit_recovers_the_clamp():
+    p = _clip_stage(**CLAMP)
+    inet, vin, vout = _sweep(p)
+    clip, rms, rms_in = fit.fit_clip(inet, vin, vout, _start(p), 1.2)
+    for name, value in CLAMP.items():
+        assert clip[name] == pytest.approx(value, rel=0.01), name
+    assert rms < 1e-4 and rms_in < 1e-3
 
 
 def test_clip_fit_needs_the_floor():
     p = _clip_stage()
-    inet = np.arange(0, 20e-6, 2e-6)
-    vout = np.array([fit.out_level(i, p, 1.2) for i in inet])
+    inet, vin, vout = _sweep(p, top=20e-6)
     with pytest.raises(MeasError):
-        fit.fit_clip(inet, vout, p, 1.2)
+        fit.fit_clip(inet, vin, vout, _start(p), 1.2)
+
+
+@pytest.mark.parametrize("case", ["nan", "length"])
+def test_garbled_sweep_fails(case):
+    p = _clip_stage(**CLAMP)
+    inet, vin, vout = _sweep(p)
+    if case == "nan":
+        vin[7] = np.nan
+    else:
+        vin = vin[:-1]
+    with pytest.raises(MeasError):
+        fit.fit_clip(inet, vin, vout, _start(p), 1.2)
 
 
 # ---- step ----------------------------------------------------------------------------------------
@@ -313,14 +374,19 @@ def test_bench_outside_signoff_fails(monkeypatch):
 
 # ---- the Verilog-A model in ngspice --------------------------------------------------------------
 
-def test_verilog_a_model_against_its_equations(tmp_path):
+# the second set has the floor and the clamp at the ends of the fit's bounds
+@pytest.mark.parametrize("clip", [
+    {"ibranch": 290e-6, "vknee": 0.09, **CLAMP},
+    {"ibranch": 875e-6, "vknee": 0.125, "vclamp": 0.5, "gclamp": 5e-3, "clamp_width": 0.02},
+])
+def test_verilog_a_model_against_its_equations(tmp_path, clip):
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     osdi = tmp_path / "poplar.osdi"
     subprocess.run(["openvaf", os.path.join(ROOT, "model", "poplar.va"), "-o", str(osdi)],
                    check=True, capture_output=True)
-    p = dict(STAGE, vf=0.2, vrep=0.21, ioffset=0.0, ibranch=290e-6, vknee=0.09, inoise=3e-12,
-             icorner=100e3, enoise=12e-9, ipedestal=2e-6, ilsb=100e-9)
+    p = dict(STAGE, vf=0.2, vrep=0.21, ioffset=0.0, **clip, inoise=3e-12, icorner=100e3, enoise=12e-9,
+             ipedestal=2e-6, ilsb=100e-9)
     card = fit.model_card(p).replace(fit.MODEL_NAME, "known")
     deck = f"""model known answer
 .control

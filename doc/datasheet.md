@@ -171,19 +171,31 @@ g = gmb / (1 + s tau),
 
 so the bandwidth follows the photodiode. `in` and `out` rest vf below vdd with no net input
 current, and `ref` sits vrep below vdd. The stack sources ibranch less gmb times the wells' rise
-and never sinks; the load sinks ibranch plus the output conductance, times 1 - exp(-v(out)/vknee),
-which limits out's swing smoothly near vss. An input offset current ioffset adds to the net current
-into `in`. The noise is a white input current inoise with a flicker corner icorner, and a white
-voltage noise enoise at the wells, whose input-referred share g (y_in + y_f) / (g - y_f) is 1/rf in
-band and rises above the loop's bandwidth with the capacitance at `in`. The DAC is a pedestal from
-vdd into `in` and ilsb times the code out of it, each bit read through a smooth step of v(bk)/vdd,
-and cmp is a tanh of v(out) - v(ref) over 0.2 mV.
+and never sinks. The load sinks ibranch plus the output conductance, times a floor that takes its
+current to zero at vss. The floor's own slope at rest is taken off the load's line, so the output
+conductance at rest is 1/ro for any ibranch and vknee, and the small-signal response is that of
+the two-node stage alone. With rest = vdd - vf,
+
+    i_load = (ibranch + (v(out) - rest) g_line) (1 - exp(-v(out)/vknee)) / (1 - exp(-rest/vknee))
+    g_line = 1/ro - ibranch exp(-rest/vknee) / (vknee (1 - exp(-rest/vknee)))
+
+The overload clamp carries current from `in` to `out` once `out` falls below vdd - vclamp. It
+turns on over a few clamp_width and then rises with the slope gclamp:
+
+    i_clamp = gclamp w ln(1 + exp((vdd - vclamp - v(out)) / w)),    w = clamp_width
+
+An input offset current ioffset adds to the net current into `in`. The noise is a white input
+current inoise with a flicker corner icorner, and a white voltage noise enoise at the wells, whose
+input-referred share g (y_in + y_f) / (g - y_f) is 1/rf in band and rises above the loop's
+bandwidth with the capacitance at `in`. The DAC is a pedestal from vdd into `in` and ilsb times the
+code out of it, each bit read through a smooth step of v(bk)/vdd, and cmp is a tanh of
+v(out) - v(ref) over 0.2 mV.
 
 The model bench (`model`, model/fit.py) simulates the blocks at signoff's corner through the very
 netlists of the run (the extracted core included). It fits the stage by least squares on the
 complex responses with 1 and 2 pF photodiodes from 100 kHz to twice their bandwidths, the noise
 of out - ref referred to the input from 1 kHz to 30 MHz less 0.15 decades around 100 kHz and
-10 MHz, ibranch and vknee on a DC sweep that drives `out` into its floor, the levels from the
+10 MHz, the clamp and the floor on `out` over a DC sweep from 3 to 123 uA, the levels from the
 operating points at three codes, and the DAC by a line through eight codes. The fitted model then
 runs in the same fixture, and the search runs against it in d_cosim. The bandwidths at 0.5 and
 3 pF and the noise at 100 kHz and 10 MHz were not fitted. Fitted and compared at each corner by
@@ -191,26 +203,36 @@ runs in the same fixture, and the search runs against it in d_cosim. The bandwid
 
 | parameter | typ | slow | fast |
 |---|---|---|---|
-| gmb (mS) | 0.869 | 0.732 | 1.032 |
-| ro (kOhm) | 13.07 | 22.91 | 9.12 |
+| gmb (mS) | 0.866 | 0.756 | 1.028 |
+| ro (kOhm) | 13.16 | 21.06 | 9.18 |
 | rf (kOhm) | 14.42 | 15.76 | 13.07 |
 | cf (fF) | 158 | 162 | 157 |
-| cin (pF) | 1.56 | 1.44 | 1.71 |
-| co (pF) | 0.62 | 0.35 | 0.81 |
-| tau (ns) | 0.32 | 0.29 | 0.31 |
+| cin (pF) | 1.57 | 1.45 | 1.71 |
+| co (pF) | 0.64 | 0.41 | 0.83 |
+| tau (ns) | 0.32 | 0.30 | 0.31 |
 | inoise (pA/rtHz), icorner (kHz) | 2.88, 132 | 2.42, 164 | 3.31, 108 |
-| enoise (nV/rtHz) | 12.9 | 11.3 | 13.4 |
-| ibranch (uA), vknee (mV) | 295, 94 | 240, 49 | 331, 141 |
-| vf, vrep (mV) | 207.9, 207.9 | 217.1, 217.2 | 206.6, 206.8 |
+| enoise (nV/rtHz) | 12.9 | 11.4 | 13.4 |
+| ibranch (uA), vknee (mV) | 174, 39 | 162, 31 | 191, 45 |
+| vdd - vclamp (mV), gclamp (mS), clamp_width (mV) | 356, 0.79, 28.8 | 130, 1.14, 24.4 | 546, 0.63, 31.4 |
+| rms error of `out` over the DC sweep (mV) | 3.3 | 3.4 | 3.6 |
+| vf, vrep (mV) | 207.9, 207.9 | 217.1, 217.1 | 206.6, 206.7 |
 | ipedestal (uA), ilsb (nA) | 2.562, 192.6 | 2.496, 179.0 | 2.744, 196.5 |
-| bandwidth at 2 pF, model / transistors (MHz) | 20.14 / 20.10 | 20.46 / 20.42 | 20.70 / 20.69 |
-| bandwidth at 0.5 pF, model / transistors (MHz) | 28.21 / 28.14 | 28.62 / 28.56 | 28.88 / 28.85 |
-| bandwidth at 3 pF, model / transistors (MHz) | 16.87 / 16.83 | 17.20 / 17.16 | 17.30 / 17.30 |
+| bandwidth at 2 pF, model / transistors (MHz) | 20.06 / 20.01 | 20.36 / 20.32 | 20.65 / 20.59 |
+| bandwidth at 0.5 pF, model / transistors (MHz) | 28.01 / 27.94 | 28.42 / 28.36 | 28.73 / 28.65 |
+| bandwidth at 3 pF, model / transistors (MHz) | 16.82 / 16.78 | 17.13 / 17.09 | 17.30 / 17.24 |
 | noise at 100 kHz, model / transistors (pA/rtHz) | 4.50 / 4.38 | 4.01 / 3.87 | 4.89 / 4.78 |
-| noise at 10 MHz, model / transistors (pA/rtHz) | 4.48 / 4.25 | 3.81 / 3.63 | 4.95 / 4.60 |
-| least vdd - in in a 30 uA step, model / transistors (V) | 0.131 / 0.131 | 0.139 / 0.138 | 0.134 / 0.135 |
-| overshoot of that step, model / transistors (%) | 6.2 / 10.1 | 7.3 / 11.6 | 5.1 / 9.7 |
+| noise at 10 MHz, model / transistors (pA/rtHz) | 4.49 / 4.25 | 3.81 / 3.64 | 4.96 / 4.61 |
+| least vdd - in in a 30 uA step, model / transistors (V) | 0.130 / 0.131 | 0.139 / 0.138 | 0.134 / 0.135 |
+| overshoot of that step, model / transistors (%) | 6.7 / 10.2 | 7.7 / 11.8 | 5.8 / 9.9 |
 | calibrations failed, of 9 | 0 | 0 | 0 |
+
+The clamp's fitted level is where it carries gclamp clamp_width ln 2 (14 to 19 uA), so it sits
+above the level at which the circuit's clamp begins to conduct. Over the sweep the clamp carries
+most of the excess, so the sweep barely determines ibranch and vknee. The fit holds them within
+bounds (ibranch from 1.05 to 10.5 times rest/ro, vknee at most rest/8) and fails if the
+fitted clamp conducts more than 1e-3/ro at rest. The model's `in` is not fitted in overload and
+follows the transistors' within 20 to 36 mV rms over the sweep, since its stack falls linearly
+with the wells' rise up to its cut-off.
 
 The noise fit leaves a ripple of about 10 % between 1 and 10 MHz, where the replica's own loop
 (about 2 MHz) stops following the shared gate line; the model's `ref` is noiseless. The large

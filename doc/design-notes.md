@@ -247,6 +247,18 @@ load rises and the stack falls monotonically and every input current has one sol
 holds ibranch above rest/ro, which the monotonic load needs. Model bench at typ, slow and fast
 (`signoff sim signoff/poplar.toml model --corner C --samples 0`): no failed calibration of nine.
 
+**Bandwidth lost to the clip fit.** With the overload clamp in the circuit, the DC sweep no longer
+reached the load's floor, and the clip fit bent the floor to follow the clamp: vknee came out at
+0.66 V at typ and at its 1 V bound at fast. The floor's factor 1 - exp(-v(out)/vknee) then has a
+slope at rest, which added about 110 uS to the model's output conductance at typ and more than
+halved its loop gain. The model's bandwidth fell to 13.2 MHz at typ and 14.3 MHz at fast against
+20.0 and 20.6 MHz in the transistors (model_bandwidth 33.9 % and 30.4 %). The stack was not at
+fault, since its softplus is 5 % of ibranch wide and so passes the whole gmb at rest for any
+ibranch. Fix: the model has a clamp of its own (a softplus from `in` to `out` with a fitted level,
+slope and width), the floor's slope at rest is taken off the load's line, and vknee is bounded at
+rest/8. The clip fit then follows `out` within 3.3 to 3.6 mV rms, and the model's bandwidths are
+within 0.4 % of the transistors' at 0.5, 2 and 3 pF at typ, slow and fast.
+
 ## Logic
 
 **Logic power above its budget.** The flow's power report puts the search at 18.2 uW at the
