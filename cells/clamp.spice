@@ -8,8 +8,8 @@
 * down, and Rf pulls the wells after them (0.8 V of forward bias at slow). While rst_n is low out
 * and ref sit at vdd and the wells follow through Rf, so after rst_n rises the loop settles from
 * the reverse-biased side.
-xmk  out  rst_n vdd  vdd sg13_lv_pmos w=20u l=0.13u ng=2
-xmkr ref  rst_n vdd  vdd sg13_lv_pmos w=10u l=0.13u
+xmk  out  rst_n vdd  vdd sg13_lv_pmos w=10u l=0.13u
+xmkr ref  rst_n vdd  vdd sg13_lv_pmos w=5u l=0.13u
 
 * overload
 * Once out falls below lo, xmo carries the photocurrent beyond full scale from in to out, so the

@@ -11,7 +11,7 @@ CROSSINGS = ["slow_hot", "fast_cold", "fast_low", "typ_pass_wcs", "typ_pass_bcs"
 PLANS = {
     "crossings": [(bench, corner, None) for corner in CROSSINGS
                   for bench in ["tia_ac", "tia_loop", "tia_loop_fs", "tia_step", "replica_loop", "tia_noise",
-                                "tia_pulse", "tia_fwd", "tia_op", "dac", "comparator", "startup"]],
+                                "tia_pulse", "tia_fwd", "tia_op", "dac", "comparator", "startup", "tia_overload", "supply"]],
     "powerup": [("powerup", corner, f"tramp={ramp}") for corner in ["typ", "slow", "fast"]
                 for ramp in ["1u", "100u"]],
     "linearity": [("dac_sweep", corner, None) for corner in ["typ", "slow", "fast"]],

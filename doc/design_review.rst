@@ -246,31 +246,56 @@ Cases found by running the whole circuit beyond its rows, on the extracted core 
      - project rows transimpedance_kept (80.5 dBOhm), bandwidth_kept (16.8 MHz) and
        supply_current_kept (413 uA); stretch row bandwidth_stretch; ``make crossings``.
    * - S8
-     - The input wells forward-biased at power-up (0.82 V at slow for about 2 us).
+     - The input wells forward-biased at power-up (0.82 V at slow for about 2 us): the gate line
+       starts at vdd with the supply, so the pair is off while the loads pull out down and Rf
+       pulls the wells after it.
      - high
-     - Not yet built: the next step clamps `in` and `in_r` from the supply's first rise.
-     - listed in signoff/pending (powerup-forward-bias).
+     - A clamp cell: pMOS switches hold out and ref at vdd while rst_n is low, the wells follow
+       through Rf, and after rst_n rises the loops settle from the reverse-biased side. Open at
+       100 us ramps: between vdd = 0.40 and 0.50 V no switch on the supply conducts while the
+       loads' mirrors do (0.475 V at slow, 0.367 V at typ), after six recorded attempts.
+     - project rows startup_forward_bias (start-up, rst_n low) and powerup_forward_bias (the
+       search after rst_n's earliest rise), 1 us and 100 us ramps, every corner; the 100 us
+       misses are listed in signoff/pending.
    * - S11
-     - Supply rejection of out - ref falls near 18 MHz, and the photodiode's own path from a
-       cathode on vdd is cancelled for 2 pF only (Q4).
+     - Supply rejection of out - ref: 33 dB at 1 kHz (29 at slow) and 9 dB at 10 MHz. At low
+       frequency the DAC's reference followed vdd (fed from the mirror's uncascoded node); at 10
+       MHz `in` follows vdd and the wells' 0.4 pF to vss draws j w C v through Rf.
      - medium
-     - Not yet built: the replica's supply response matched to the TIA's.
-     - listed in signoff/pending (supply-rejection).
+     - The DAC reference from the pedestal's cascoded units; one cascode shared by the DAC's on
+       bits on a ground-referenced gate line, and a cmim from vdd to its source (10 kOhm in
+       series) that returns the wells' current: at least 46.1 dB from 1 kHz to 100 kHz and 21.2
+       dB at 10 MHz over the corners and 0.5 to 3 pF.
+     - project rows supply_rejection_low and supply_rejection_10m (supply bench, cathode on vdd,
+       0.5, 2 and 3 pF, every corner); fault feedforward_return.
    * - S12
-     - Overload: a 100 uA pulse moves ref by up to 6.2 mV and out needs 0.6 us to come back.
+     - Overload: a 100 uA pulse drove out into the load's triode and the wells above vdd, and
+       both kicked the shared lines: ref moved 14.5 mV at typ and 17.5 mV at slow.
      - medium
-     - Not yet built.
-     - listed in signoff/pending (overload).
+     - An nMOS in the clamp cell from `in` to `out`, its gate a diode copy's level above a rppd
+       drop below vdd, carries the current beyond full scale: 2.1 mV at typ, 1.6 at fast. Open
+       at slow (6.0 mV): full scale leaves out about 90 mV above the load's floor.
+     - project rows overload_reference_shift and overload_recovery (tia_overload, every
+       corner); the slow miss is listed in signoff/pending.
    * - S14
-     - The logic's clock runs on after done (about 11.6 uA).
+     - The logic's clock ran on after done (about 11.6 uA), and the datasheet's logic current had
+       no run behind it.
      - medium
-     - Not yet built: a clock gate reaching only the reset synchroniser outside the search.
-     - listed in signoff/pending (clock-gate).
+     - Two kit clock gates in a row: after done the clock stops at the first, and while rst_n
+       is low it reaches only the reset synchroniser. The flow prints the logic's power at the
+       kit's typical Liberty: 19.2 uW searching, 0.22 uW after done.
+     - project row logic_idle_power (sar_flow.logic_idle_uw at most 0.6 uW); the Icarus benches
+       count gated clock edges in reset and after done (sar_sim.failures).
    * - S16
-     - The model is true only where it was fitted.
+     - The model was true only where it was fitted (white noise, one bandwidth for every
+       photodiode, no clipping).
      - medium
-     - Not yet built: a model of the circuit's own equations.
-     - listed in signoff/pending (model-equations).
+     - A model of the stage's two-node equations with the photodiode as the bench's capacitor,
+       noise with white, flicker and the rise above the loop's bandwidth, out's floor and the
+       overload clamp; the search runs in the model bench on the parameters it has just fitted.
+     - project rows model_bandwidth_low_cpd, model_bandwidth_high_cpd, model_noise_100k,
+       model_noise_10m (each at most 10 %, every corner) and search_model_failures; fault
+       well_level_short.
 
 Review of the plan for the gate lines, the edges and the modes
 --------------------------------------------------------------
@@ -298,11 +323,28 @@ Review of the plan for the gate lines, the edges and the modes
        degrees on the whole loop at rest and at full scale.
      - row whole_loop_margin: 53.0 degrees at worst with the 20 MHz core (the aim of 55 is
        missed, recorded in doc/design-notes.md).
-   * - Q1, Q2, Q4
-     - A search wholly in high gain leaves the stack's range; power-down with a clock gated by
-       done alone; supply rejection for 2 pF only.
+   * - Q2
+     - Power-down with a clock gated by done alone: the wake sequence holds rst_n low and the
+       gate opens again.
      - medium
-     - Not yet built (the modes and the supply rejection follow).
+     - The clock reaches only the reset synchroniser while rst_n is low (1.93 uW at typ by
+       OpenSTA), which power-down, not yet built, must stop as well.
+     - sar_sim counts gated clock edges in reset; logic_idle_power; the modes are listed in
+       signoff/pending.
+   * - Q4
+     - Supply rejection was thought to hold for 2 pF only, the photodiode's cathode on vdd
+       injecting j w Cpd v.
+     - medium
+     - Found reversed: the input stage is referred to vdd, so `in` follows vdd and a cathode on
+       vdd sees no signal across the photodiode (out - ref rejects vdd alike at 0.5, 2 and 3
+       pF). A cathode on a quiet node sees the whole of vdd and adds j w Cpd v times the
+       transimpedance, which no circuit on the chip can cancel for every photodiode (-3.7 to
+       -7.8 dB at 10 MHz for 2 and 3 pF, reported by the supply bench). The datasheet states it.
+     - supply bench: rows with the cathode on vdd; the quiet-cathode figures are reported.
+   * - Q1
+     - A search wholly in high gain leaves the stack's range.
+     - medium
+     - Not yet built (the modes follow).
      - listed in signoff/pending.
 
 Review of the gate lines' change
@@ -349,11 +391,83 @@ mismatch draws, the chain at five corners, the reference shift at slow and hot).
      - `in` stays forward-biased longer at power-up (2.4 us above 0.35 V at slow), vbp
        carrying more capacitance.
      - low
-     - Part of S8, not yet built.
-     - listed in signoff/pending (powerup-forward-bias).
+     - Part of S8.
+     - rows startup_forward_bias and powerup_forward_bias.
    * - V5
      - Comments and fault patches out of date (the wells' level, patches that no longer
        applied, the datasheet's filtered vbp, the noise stretch row missed but not stated).
      - low
      - Corrected: comments, regenerated patches, the datasheet and this table.
      - the planted faults caught in the sign-off run; the datasheet's tables.
+
+Review of the clamps
+--------------------
+
+One reviewer with no part in the clamps read the plan (a switch on each well while rst_n is low,
+a threshold clamp from `in` to `out`, per-bit DAC cascodes, the clock gates) against the cells and
+ran it on copies. The clamp was then changed for C1 and C2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - Released from wells held at vdd, the loops start 0.7 V from their rest: vdd - in_r
+       reached 0.51 to 0.55 V for 0.1 us after rst_n rose, and at slow `ref` was still 7.7 mV
+       off at the MSB strobe, which put the code at 32 instead of 30.
+     - high
+     - The switches hold out and ref at vdd instead, so the loops settle from the
+       reverse-biased side: the power-up bench ends at the chain's codes and the wells do not
+       pass their rest level after the rise.
+     - row powerup_forward_bias (1 us ramps met); powerup err_mv; chain cal_error and the
+       mismatch rows.
+   * - C2
+     - The switches cannot hold the wells early in a slow ramp (0.475 V at slow, 0.378 V at typ
+       for 100 us ramps), with a bench source of ibias that rose above vdd.
+     - high
+     - The benches' ibias runs out of compliance at vdd. Holding out and ref, widening the
+       switches, pulling the gate line down and holding the loads' cascodes off were tried and
+       recorded; none holds between vdd = 0.40 and 0.50 V. Open.
+     - rows startup_forward_bias and powerup_forward_bias at 100 us, listed in signoff/pending.
+   * - C3
+     - The overload clamp's level `lo` sits near vss at slow (0.064 V), so the load still leaves
+       saturation and ref moves 6.8 mV.
+     - high
+     - 340 squares instead of 380 (6.0 mV at slow, 2.1 at typ); a clamp with gain or a load
+       line of the replica's own is left for later, since the shared lines are what makes the
+       bias noise cancel in out - ref. Open at slow.
+     - row overload_reference_shift, listed in signoff/pending.
+   * - C4
+     - Per-bit cascodes on vbnc leave the DAC's supply path, which was vbn_dac fed from vdd.
+     - medium
+     - The DAC reference from the pedestal's cascoded units, one shared cascode on its own gate
+       line (S11).
+     - rows supply_rejection_low, dac and dac_sweep's linearity.
+   * - C5
+     - The overload clamp conducts at full scale when hot (167 nA at 33 uA, ss, 1.0 V, 85 C).
+     - low
+     - Kept inside the rows.
+     - rows full_scale_slow_hot and full_scale_fast_low.
+   * - C6
+     - The clamp's resistor branches draw about 17 uA.
+     - low
+     - Counted in the supply current.
+     - chain idd_ua and row supply_current_kept.
+   * - C7
+     - The offset before calibration was read while rst_n was low, which now measures the held
+       state.
+     - low
+     - The chain reads it in the 50 ns before the first trial.
+     - chain err_precal_mv (row offset_precal, reported only).
+   * - C8
+     - The clamp's nMOS puts n+ on `in` and `out` beside the pair's wells: a latch-up path once
+       drawn.
+     - medium
+     - The clamp cell is not drawn yet; it must sit in a p+ ring to vss with an n-well ring to
+       vdd between it and the wells.
+     - not covered until the cell is drawn (the project's LU.b script then applies).

@@ -42,6 +42,8 @@ SEARCH_DEFAULTS = {"search_start": "-4u", "search_step": "2u", "search_cases": "
 CODES = 64
 
 STAGE = ("gmb", "ro", "rf", "cf", "cin", "co", "tau")
+STAGE_LOWER = (1e-6, 100.0, 1e3, 1e-16, 1e-15, 1e-15, 1e-13)
+STAGE_UPPER = (1.0, 1e8, 1e6, 1e-10, 1e-9, 1e-9, 1e-6)
 CLIP = ("ibranch", "vknee", "vclamp", "gclamp", "clamp_width")
 
 
@@ -122,12 +124,16 @@ def fit_two_node(responses, cload, rf_start, f_low=F_REF, over_bw=BAND_OVER_BW):
             parts += [e.real, e.imag]
         return np.concatenate(parts)
 
-    # several starts, since gmb and ro trade against each other
+    # several starts, since gmb and ro trade against each other; bounded to physical values, so
+    # that a stage far from the design still gives a finite fit
     best = None
+    bounds = (np.log(STAGE_LOWER), np.log(STAGE_UPPER))
     for gmb in (0.5e-3, 1e-3, 2e-3):
         for ro in (5e3, 20e3):
             start = np.log([gmb, ro, rf_start, 0.2e-12, 2e-12, 0.5e-12, 0.3e-9])
-            result = least_squares(error, start, method="trf", xtol=1e-12, ftol=1e-12, max_nfev=4000)
+            start = np.clip(start, bounds[0] + 1e-9, bounds[1] - 1e-9)
+            result = least_squares(error, start, method="trf", bounds=bounds, xtol=1e-12, ftol=1e-12,
+                                   max_nfev=4000)
             if best is None or result.cost < best.cost:
                 best = result
     p = {k: float(v) for k, v in zip(STAGE, np.exp(best.x))}
