@@ -93,6 +93,25 @@ def calibration(run):
     save(figure, "calibration.png")
 
 
+def supply(run):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        for cpd, width in (("0.5p", 0.6), ("3p", 1.4)):
+            folder = os.path.join(run, "spec/supply", f"{corner}_cpd_{cpd}")
+            plot = find_plot(read_raw(os.path.join(folder, "supply_vdd.raw")), "AC")
+            rejection = -20 * np.log10(np.abs(plot["v(out)"] - plot["v(ref)"]))
+            axes.semilogx(plot.scale.real, rejection, STYLE[corner], lw=width, label=f"{corner}, {cpd[:-1]} pF")
+    plot = find_plot(read_raw(os.path.join(run, "spec/supply/typ_cpd_2p/supply_quiet.raw")), "AC")
+    axes.semilogx(plot.scale.real, -20 * np.log10(np.abs(plot["v(out)"] - plot["v(ref)"])), "g:",
+                  label="typ, 2 pF, cathode held still")
+    axes.plot([1e3, 100e3], [30, 30], color="grey", lw=0.8)
+    axes.plot([10e6], [12], "o", color="grey")
+    axes.set(xlabel="frequency (Hz)", ylabel="rejection of vdd by out - ref (dB)", xlim=(1e3, 30e6))
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, "supply.png")
+
+
 def dac(records):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
@@ -114,6 +133,7 @@ def main():
     noise(args.run)
     pulse(args.run)
     calibration(args.run)
+    supply(args.run)
     dac(args.records)
 
 

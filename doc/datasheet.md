@@ -30,7 +30,7 @@ diode-connected replica of the pair in the bias cell, whose node is the shared g
 | ref | analog output | vdd | the replica's output, the zero-signal level, with 20 pF to vdd inside; read `out` against it |
 | ibias | bias input | vdd | 10 uA flowing into the pin |
 | clk | digital input | vdd | 10 MHz |
-| rst_n | digital input | vdd | low holds the search at code 0 and bypasses the bias filters; its rise starts calibration |
+| rst_n | digital input | vdd | low holds the search at code 0, bypasses the bias filters and holds out and ref at vdd; its rise starts calibration |
 | done | digital output | vdd | high once the code is found and held |
 
 The code (code[5:0]), the comparator's decision (cmp) and the comparator's clock enable (en) are
@@ -54,16 +54,101 @@ operation.
 
 rst_n must be held low while the supply comes up, and may rise 10 us after vdd reaches 90 % of its
 value. While rst_n is low, kit-MOS switches short the 1 MOhm resistors of the vbn and DAC reference
-filters, so the bias lines settle within 4.9 to 5.7 us over the corners (startup). Calibration before the
-earliest rst_n rise is not promised.
+filters, so the bias lines settle within 6.4 to 7.3 us over the corners (startup), and the clamp
+cell holds `out` and `ref` at vdd. The gate line starts at vdd with the supply, so without the
+clamp the loads would pull `out` down and Rf would pull the input wells 0.8 V below vdd. With it
+the wells follow `out` through Rf and stay within 0.19 V of vdd on a 1 us ramp. On a 100 us ramp
+they fall to vss for about 5 us while vdd passes 0.40 to 0.50 V at slow, where no switch on the
+supply conducts yet but the loads' mirrors do: 0.47 V below vdd at slow and 0.37 V at typ, against
+the project's 0.35 V (listed as open). Calibration before the earliest rst_n rise is not promised.
 
-At the rise of rst_n the search runs on the clock behind a two-flop synchroniser, one bit at a
-time from the MSB, two clocks a bit: the code changes at a rising edge, the comparator strobes at
-the next one, and the logic takes `cmp` at the falling edge after. done rises 1.42 us after rst_n.
-A dark current beyond the DAC's range ends at code 0 or 63 with done high. The record of `make
-powerup` (doc/powerup.md) ramps the supply in 1 us and in 100 us with rst_n at its earliest rise:
-at every corner the search ends at the code of the whole-circuit run and the residual error is
-under 2.5 mV.
+At the rise of rst_n `out` and `ref` fall from vdd to their rest levels, so the loops settle from
+the reverse-biased side of the wells, and the search runs on the clock behind a two-flop
+synchroniser, one bit at a time from the MSB, two clocks a bit: the code changes at a rising edge,
+the comparator strobes at the next one, and the logic takes `cmp` at the falling edge after. done
+rises 1.42 us after rst_n. A dark current beyond the DAC's range ends at code 0 or 63 with done
+high. The power-up bench ramps the supply in 1 us and in 100 us with rst_n at its earliest rise: at
+every corner the search ends at the code of the whole-circuit run, or one LSB from it where the
+dark current sits on a code's boundary, with a residual error under 2.1 mV.
+
+The logic's clock passes two kit clock gates. After done it stops at the first, and while rst_n is
+low it reaches only the reset synchroniser. The routed logic draws 19.2 uW while it searches and
+0.22 uW after done (OpenSTA on the final database with the kit's typical Liberty, 1.2 V, printed by
+the flow bench).
+
+## Reading out against ref
+
+`out` is read against `ref`. Both rest about 0.21 V below vdd (0.208 V at typ, 0.217 V at slow,
+0.207 V at fast), and both follow the supply, the bias lines and temperature alike, because the
+TIA and its replica share their gate and load lines. After calibration `out - ref` sits within the
+calibration error of zero with the photodiode's dark current flowing, and a photocurrent I moves
+it by -I times the transimpedance (-0.37 V for 30 uA at typ). `ref` carries 20 pF to vdd inside
+and its replica settles at about 2 MHz, so it is a quiet reference level and not a copy of the
+signal path's dynamics: a differential input between `out` and `ref` (an ADC's or a comparator's)
+reads the signal. Read against `out` alone, the bias lines' noise no longer cancels (about twice
+the input noise at 100 kHz) and the supply passes to the output almost as it is.
+
+## Supply rejection
+
+![supply rejection](supply.png)
+
+Rejection of 1 V of AC on vdd by `out - ref`, at the calibrated code, from the supply bench
+(extracted core, CI run). The photodiode's cathode is on vdd, as the product wires it. The rows
+hold at least 30 dB from 1 kHz to 100 kHz and at least 12 dB at 10 MHz for 0.5, 2 and 3 pF.
+
+| corner | 1 kHz to 100 kHz, worst (dB) | 10 MHz, 0.5 / 2 / 3 pF (dB) |
+|---|---|---|
+| typ | 51.0 | 27.1 / 32.0 / 23.6 |
+| slow | 46.1 | 21.0 / 30.2 / 25.8 |
+| fast | 52.5 | 30.7 / 27.0 / 22.5 |
+
+At low frequency the DAC's current sets the rejection: its reference comes from cascoded pedestal
+units and its on bits share one cascode on a ground-referenced gate line, so the current does not
+follow vdd. The input stage is referred to vdd, so `in` follows the supply, and its wells' 0.4 pF
+to vss would draw j w C v through Rf; a 0.54 pF cmim from vdd to the DAC cascode's source, with 10
+kOhm in series, returns a like current into `in`.
+
+Because `in` follows vdd, a photodiode whose cathode sits on vdd sees no supply signal across
+itself. A cathode on any other node (a separate quiet supply, or vss through a reverse-biased
+photodiode) sees the whole supply signal and injects j w Cpd v, which reaches `out - ref` through the
+transimpedance: 126 uA per volt at 10 MHz for 2 pF, about 1.5 V per volt at `out - ref`. The supply
+bench prints this case as well (dotted in the plot): at 10 MHz `out - ref` then passes the supply
+with -3.7 to -7.7 dB of rejection at 2 and 3 pF, and 7 to 8 dB at 0.5 pF. No circuit inside the
+chip can cancel it for every photodiode.
+
+## Overload
+
+A photocurrent beyond full scale drives `out` down until the clamp cell's nMOS, from `in` to
+`out`, carries the excess: it conducts once `out` falls below a level set by a rppd drop below vdd
+and a diode copy of its threshold (about 0.24 V at typ), so the load stays near saturation and the
+wells stay near vdd. A 100 uA pulse of 1 us on 3 uA of dark current (tia_overload, extracted core,
+CI run):
+
+| corner | out's swing (V) | ref's largest shift (mV) | out 1 us after, from its level before (mV) | in above vdd (V) |
+|---|---|---|---|---|
+| typ | 0.69 | 2.13 | 0.48 | 0.040 |
+| slow | 0.69 | 6.00 | 0.57 | 0.051 |
+| fast | 0.64 | 1.55 | 0.46 | 0.021 |
+
+`ref` moves because the overload still kicks the lines that the TIA and its replica share; the
+shift is common to `out` and `ref` and recovers with them. At slow full scale leaves `out` about
+90 mV above the load's floor, less than a threshold clamp needs, and `ref` moves 6.0 mV against the
+project's 3 mV (listed as open). Without the clamp `ref` moved 14.5 mV at typ and the wells rose
+0.18 V above vdd.
+
+## Bring-up
+
+On silicon the first checks follow the order a bench would take.
+
+1. ibias: with 10 uA flowing into the pin and rst_n low, the pin sits at about 0.27 V (0.20 V at
+   fast, 0.35 V at slow).
+2. Reset levels: with rst_n low, `out` and `ref` sit at vdd and `in` within about 0.1 V of vdd.
+3. Rest levels: after rst_n rises and done follows 1.42 us later, `in` and `ref` sit about 0.21 V
+   below vdd and `out - ref` within a few millivolts of zero with the dark current flowing. The
+   supply current is then about 365 uA at typ, including the bench's 10 uA of ibias and 3 uA of
+   dark current, plus the logic's 0.2 uA.
+4. A pulse: a 30 uA step of photocurrent moves `out - ref` by about -0.37 V at typ (12.4 kOhm),
+   and `out` returns to within 1 mV of its level 1 us after a 40 us pulse.
 
 ## Electrical characteristics
 
@@ -77,38 +162,46 @@ worst extracted value against the limit.
 
 | parameter | limit | least | typ | greatest | margin |
 |---|---|---|---|---|---|
-| transimpedance at 100 kHz (dBOhm) | >= 80 | 80.81 | 81.76 | 82.69 | 0.81 dB |
-| bandwidth, -3 dB (MHz) | >= 10 (20 stretch) | 20.10 | 20.10 | 20.69 | 101 % |
-| TIA loop phase margin at fb, Cpd 0.5 to 3 pF (deg) | >= 45 | 62.1 | 67.4 (2 pF) | 71.7 | 17.1 deg |
-| the same at full scale (deg) | >= 45 | 54.6 | 60.2 (2 pF) | 62.9 | 9.6 deg |
-| whole loop's margin from 1 uA steps at 3 and 32 uA, Cpd 0.5 to 3 pF (deg) | >= 45 | 53.0 | 58.0 (2 pF) | 60.6 | 8.0 deg |
-| replica loop phase margin (deg) | >= 45 | 61.3 | 63.5 | 64.2 | 16.3 deg |
-| input noise of out - ref at 1 MHz (pA/rtHz) | <= 5 (3 stretch) | 2.94 | 3.42 | 3.80 | 24 % |
-| input noise of out - ref, largest from 100 kHz to 10 MHz (pA/rtHz) | <= 5 | 3.87 | 4.38 | 4.78 | 4 % |
-| out 1 us after a 40 us, 30 uA pulse, from its level before (mV) | <= 2.5 | 0.53 | 0.59 | 0.61 | 1.89 mV |
+| transimpedance at 100 kHz (dBOhm) | >= 80 | 80.81 | 81.75 | 82.69 | 0.81 dB |
+| bandwidth, -3 dB (MHz) | >= 10 (20 stretch) | 19.81 | 19.81 | 20.31 | 98 % |
+| TIA loop phase margin at fb, Cpd 0.5 to 3 pF (deg) | >= 45 | 62.2 | 67.5 (2 pF) | 71.8 | 17.2 deg |
+| the same at full scale (deg) | >= 45 | 54.6 | 60.2 (2 pF) | 63.4 | 9.6 deg |
+| whole loop's margin from 1 uA steps at 3 and 32 uA, Cpd 0.5 to 3 pF (deg) | >= 45 | 53.0 | 57.8 (2 pF) | 60.4 | 8.0 deg |
+| replica loop phase margin (deg) | >= 45 | 61.4 | 63.5 | 64.2 | 16.4 deg |
+| input noise of out - ref at 1 MHz (pA/rtHz) | <= 5 (3 stretch) | 2.90 | 3.39 | 3.77 | 25 % |
+| input noise of out - ref, largest from 100 kHz to 10 MHz (pA/rtHz) | <= 5 | 3.85 | 4.37 | 4.77 | 5 % |
+| out 1 us after a 40 us, 30 uA pulse, from its level before (mV) | <= 2.5 | 0.55 | 0.60 | 0.61 | 1.89 mV |
 | forward bias of any body-driven junction, full scale (V) | <= 0.35 | 0.248 | 0.255 | 0.271 | 0.079 V |
-| DAC net sink at code 0 (uA) | <= -2 | -2.74 | -2.56 | -2.50 | 0.50 uA |
-| DAC net sink at code 63 (uA) | >= 6 | 8.78 | 9.57 | 9.63 | 2.78 uA |
-| whole circuit, 30 uA step / 30 uA (kOhm) | >= 10 | 11.19 | 12.39 | 13.79 | 12 % |
-| calibration error with 3 uA dark current (mV) | <= 20 | 0.18 | 0.36 | 1.20 | 18.8 mV |
-| calibration error, 20 mismatch samples, slow, -40 and 85 C (mV) | <= 20 | 0.32 | | 6.51 | 13.5 mV |
+| DAC net sink at code 0 (uA) | <= -2 | -2.69 | -2.51 | -2.45 | 0.45 uA |
+| DAC net sink at code 63 (uA) | >= 6 | 9.50 | 9.69 | 9.71 | 3.50 uA |
+| whole circuit, 30 uA step / 30 uA (kOhm) | >= 10 | 11.18 | 12.39 | 13.79 | 12 % |
+| calibration error with 3 uA dark current (mV) | <= 20 | 1.11 | 1.46 | 1.46 | 18.5 mV |
+| calibration error, 20 mismatch samples, slow, -40 and 85 C (mV) | <= 20 | 0.02 | | 4.91 | 15.1 mV |
 | calibration time (us) | <= 2 | 1.42 | 1.42 | 1.42 | 0.58 us |
-| supply current after calibration, 1.2 V, typ (uA) | <= 500 | | 351 + 15 | | 134 uA |
-| start-up settling (us) | <= 10 | 4.91 | 4.91 | 5.74 | 4.3 us |
-| offset before calibration (mV, reported only) | | 63.3 | 68.3 | 75.3 | |
-| shift of ref under a 30 uA pulse (mV) | <= 3 | 1.42 | 1.66 | 2.04 | 0.96 mV |
+| supply current after calibration, 1.2 V, typ (uA) | <= 500 | | 365 + 0.2 | | 135 uA |
+| start-up settling (us) | <= 10 | 6.39 | 6.39 | 7.31 | 2.7 us |
+| offset before calibration (mV, reported only) | | 48.5 | 48.5 | 49.6 | |
+| shift of ref under a 30 uA pulse (mV) | <= 3 | 1.35 | 1.59 | 1.98 | 1.02 mV |
+| vdd - in and vdd - in_r from the supply's rise, 1 us ramps (V) | <= 0.35 | 0.070 | 0.221 | 0.227 | 0.123 V |
+| the same, 100 us ramps (V) | <= 0.35 | 0.221 | 0.370 | 0.476 | missed |
+| rejection of vdd by out - ref, 1 kHz to 100 kHz, Cpd 0.5 to 3 pF (dB) | >= 30 | 46.1 | 51.3 (2 pF) | 53.4 | 16.1 dB |
+| the same at 10 MHz (dB) | >= 12 | 21.0 | 32.0 (2 pF) | 32.0 | 9.0 dB |
+| shift of ref under a 100 uA, 1 us overload (mV) | <= 3 | 1.55 | 2.13 | 6.00 | missed |
+| out 1 us after that overload, from its level before (mV) | <= 2.5 | 0.46 | 0.48 | 0.57 | 1.93 mV |
 
 Every figure in this table is extracted (the mixed deck above). The supply current is the analog
-blocks' 351 uA at typ from the whole-circuit run (the clock and reset buffers on a supply of their
+blocks' 365 uA at typ from the whole-circuit run (the clock and reset buffers on a supply of their
 own; the bench's 3 uA of dark current and 10 uA of ibias flow through the supply pin too) plus the
-logic's 15 uA from the flow's power report (18.2 uW at 1.2 V with OpenSTA's default activity of
-0.1 transitions a clock on each input, at the flow's corner; the clock runs on after done). The
-mismatch rows of the project hold the forward bias (0.261 V worst) and the whole circuit's
-transimpedance (11.2 kOhm worst) in every sample at slow and at fast.
+logic's 0.2 uA after done (0.22 uW, OpenSTA at the kit's typical Liberty, printed by the flow
+bench; while it searches, 1.42 us, the logic draws 19.2 uW). The mismatch rows of the project hold
+the forward bias (0.262 V worst) and the whole circuit's transimpedance (11.2 kOhm worst) in every
+sample at slow and at fast. The forward-bias rows take the larger of the start-up bench (rst_n
+low) and the power-up bench (the search after rst_n's earliest rise). The 20 MHz stretch is missed
+by 0.19 MHz at typ since the DAC's cascode and the clamp cell were added on `in` and `out`.
 
-Run: `.ci/run` on a clean clone of commit c9b00dc, 2026-12-24 (the README's results). The crossings (slow and hot, fast and cold, fast at 1.0 V, passives against
-transistors) are recorded in doc/crossings.md: every row holds there, with at least 80.52 dBOhm,
-18.7 MHz, 51.8 degrees on the whole loop and at most 4.92 pA/rtHz in the noise band.
+Run: `.ci/run` on a clean clone of commit 0c526c8, 2026-12-24 (the README's results). The
+crossings (slow and hot, fast and cold, fast at 1.0 V, passives against transistors) are recorded
+in doc/crossings.md.
 
 ### Transimpedance against frequency
 

@@ -365,6 +365,13 @@ current source with 10 MOhm beside it, which lifted the pin to 1.9 V while the b
 yet take 10 uA on a slow ramp. A source on the same supply can't, so both benches now feed ibias
 from a source that runs out of compliance at vdd.
 
+**An operating point lost at slow.** (`signoff run signoff/poplar.toml`, replica_loop at
+slow.) With the clamp and the DAC's new reference in, one of the search's operating points in the
+replica loop bench stopped on 'timestep too small' with trouble at ibias, after gmin and source
+stepping failed; the same deck converged with 1000 iterations for the operating point (itl1) or
+with a nodeset on ibias, at the same code. Fix: itl1=1000 in the simulator options of
+signoff/poplar.toml, for every bench.
+
 **Overload reaches ref through the shared lines.** (`signoff sim signoff/poplar.toml
 tia_overload`.) A 100 uA pulse of 1 us drove `out` to 0.03 to 0.15 V, the load into triode (the
 shared load line moved 2.4 to 3.8 mV) and the wells 0.09 to 0.32 V above vdd (the gate line moved
@@ -403,6 +410,15 @@ ibranch. Fix: the model has a clamp of its own (a softplus from `in` to `out` wi
 slope and width), the floor's slope at rest is taken off the load's line, and vknee is bounded at
 rest/8. The clip fit then follows `out` within 3.3 to 3.6 mV rms, and the model's bandwidths are
 within 0.4 % of the transistors' at 0.5, 2 and 3 pF at typ, slow and fast.
+
+**A fit that ran away under a planted fault.** (`signoff run signoff/poplar.toml`, fault
+well_level_short.) With the wells' level shorted to 9.6 squares the stage has 68.7 dBOhm and 3.7
+MHz, and the unbounded least-squares fit of the seven stage parameters ran to ro = 1e-43 Ohm and
+ibranch = 1e43 A: the model's response was zero, its bandwidth could not be taken, and the row
+read as not measured, so the fault was not caught. Fix: the stage fit is bounded to physical
+values (gmb 1 uS to 1 S, ro 100 Ohm to 100 MOhm, rf 1 kOhm to 1 MOhm, each capacitance and tau
+over several decades around the design's), and under the fault the model's bandwidth is 3.70 MHz
+against 3.67 MHz for the transistors, which the row misses.
 
 ## Logic
 
