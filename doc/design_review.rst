@@ -454,9 +454,10 @@ ran it on copies. The clamp was then changed for C1 and C2.
      - Kept inside the rows.
      - rows full_scale_slow_hot and full_scale_fast_low.
    * - C6
-     - The clamp's resistor branches draw about 17 uA.
+     - The clamp's resistor branches draw about 17 uA (20 and 10 um switches, 380 squares).
      - low
-     - Counted in the supply current.
+     - Counted in the supply current: with 340 squares and the DAC's new reference the whole
+       circuit draws 365 uA at typ, against 351 uA before the edges.
      - chain idd_ua and row supply_current_kept.
    * - C7
      - The offset before calibration was read while rst_n was low, which now measures the held

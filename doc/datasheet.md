@@ -238,8 +238,8 @@ from 3 to 3.5 us.
 
 ![dac](dac.png)
 
-Net current sunk from `in` at every code (dac_sweep, schematic, doc/linearity.md). The LSB is 179
-to 196 nA over the corners, the largest DNL 0.043 LSB and INL 0.023 LSB.
+Net current sunk from `in` at every code (dac_sweep, schematic, doc/linearity.md). The LSB is 190
+to 197 nA over the corners, the largest DNL 0.022 LSB and INL 0.065 LSB.
 
 ### Drawn core
 
@@ -342,9 +342,25 @@ model bench at typ and its search settings (search_start, search_step, search_ca
 
 ## The calibration logic
 
-rtl/sar.sv goes through the kit's stock OpenROAD flow (`make flow`, flow/): 95 cells on a
-140 x 140 um die, with no violation left after detailed routing. With a 100 ns clock and a 5 %
-derate the worst slack is 0.118 ns (hold, at the fast corner); the worst setup slack is 19.6 ns.
-The kit's slow Liberty is at 1.08 V and 125 C, and there is none at 1.0 V: at the slow corner the
-longest register-to-register path is about 1.1 ns against a 50 ns half period, so the missing
+rtl/sar.sv goes through the kit's stock OpenROAD flow (`make flow`, flow/): 103 cells (1753 um2)
+on a 140 x 140 um die, with no violation left after detailed routing. With a 100 ns clock and a
+5 % derate the worst slack is 0.133 ns (hold, at the fast corner); the worst setup slack is 19.7
+ns. The kit's slow Liberty is at 1.08 V and 125 C, and there is none at 1.0 V: at the slow corner
+the longest register-to-register path is about 1.1 ns against a 50 ns half period, so the missing
 0.08 V of supply cannot matter at 10 MHz.
+
+The clock passes two of the kit's latch-based clock gates (sg13g2_lgcp_1, instantiated, since the
+platform lists it as don't-use). The first passes the clock while done is low and feeds the reset
+synchroniser and the second; the second passes it while the search runs, and while en is high so
+that en falls at its usual edge. The flow builds its clock tree behind the second gate only. At
+the kit's typical Liberty (1.20 V, 25 C, the only typical corner the kit has) OpenSTA on the routed
+logic with its extraction gives:
+
+| state | power (uW) |
+|---|---|
+| searching, 10 MHz | 19.2 |
+| after done, clk still running at the pin | 0.22 |
+| rst_n low, clk running (the synchroniser clocked) | 1.9 |
+
+The first two are printed by the flow bench (logic_power_uw, logic_idle_uw); the third is from a
+hand run of the same script and must be stopped by the power-down mode, which is not built yet.
