@@ -253,7 +253,7 @@ Cases found by running the whole circuit beyond its rows, on the extracted core 
      - A clamp cell: pMOS switches hold out and ref at vdd while rst_n is low, the wells follow
        through Rf, and after rst_n rises the loops settle from the reverse-biased side. Open at
        100 us ramps: between vdd = 0.40 and 0.50 V no switch on the supply conducts while the
-       loads' mirrors do (0.475 V at slow, 0.367 V at typ), after six recorded attempts.
+       loads' mirrors do (0.476 V at slow, 0.370 V at typ), after six recorded attempts.
      - project rows startup_forward_bias (start-up, rst_n low) and powerup_forward_bias (the
        search after rst_n's earliest rise), 1 us and 100 us ramps, every corner; the 100 us
        misses are listed in signoff/pending.

@@ -143,7 +143,12 @@ conducts while the loads' mirrors do), the shift of `ref` in overload at slow, a
 or run that covers it, and doc/design-notes.md each design failure met.
 
 Records outside CI, each written by `design/record.py` at a clean commit named in its header:
-`doc/crossings.md` (`make crossings`: each block's shortest bench at the seven crossings),
+`doc/crossings.md` (`make crossings`: each block's shortest bench at the seven crossings, 98
+runs; no row is missed there but the open ones and the stretch rows: at worst 80.52 dBOhm (ss with
+bcs passives), 18.4 MHz (ss, 1.0 V, 85 C), a whole loop's margin of 51.8 degrees (ff with wcs
+passives), a noise band of 4.91 pA/rtHz (tt with bcs passives), supply rejection of 33.8 dB to
+100 kHz and 16.5 dB at 10 MHz (ss, 1.0 V, 85 C); the shift of `ref` in overload is over 3 mV at four
+crossings, up to 6.4 mV at ss, 1.0 V, 85 C, and the wells' forward bias on 100 us ramps at five),
 `doc/powerup.md` (`make powerup`: calibration after 1 us and 100 us supply ramps, rst_n 10 us
 after the supply reaches 90 %, at the chain's codes or one LSB off on a boundary, at most 2.07 mV
 of error; the 100 us forward-bias rows missed at typ and slow as in CI), `doc/calibration.md`

@@ -230,9 +230,10 @@ and `out` against its level before the pulse after its end, with the 2.5 mV row 
 
 ![calibration](calibration.png)
 
-The whole circuit at typ (chain, extracted core, CI run): from its operating point with rst_n low,
-rst_n rises at 1 us, the search settles `out` onto `ref`, and a 30 uA photocurrent pulse follows
-from 3 to 3.5 us.
+The whole circuit at typ (chain, extracted core, CI run): from its operating point with rst_n low
+(`out` and `ref` held at vdd), rst_n rises at 1 us, the loops settle from above (`out` dips to
+0.45 V for a few nanoseconds while the wells stay within their rest level of vdd), the search
+settles `out` onto `ref`, and a 30 uA photocurrent pulse follows from 3 to 3.5 us.
 
 ### DAC transfer
 

@@ -348,17 +348,19 @@ bench ends at the chain's codes and the wells never pass their rest level after 
 **The wells on a slow supply ramp.** (`signoff sim signoff/poplar.toml startup` and `powerup`,
 tramp=100u.) Between vdd = 0.40 and 0.50 V at ss and -40 C every switch on the supply is near its
 threshold while the loads' mirrors already conduct, so `out`, `ref` and the wells fall to vss for
-about 5 us: vdd - in and vdd - in_r reach 0.475 V at slow and 0.367 V at typ (0.22 V at fast; every
-1 us ramp stays under 0.12 V). Attempts, each run at the three corners: switches on `in` and `in_r`
+about 5 us: vdd - in and vdd - in_r reach 0.476 V at slow and 0.370 V at typ (0.22 V at fast; every
+1 us ramp stays under 0.2 V; CI run of 0c526c8). Attempts, with their figures at slow (the first,
+second, fifth and sixth were run at typ and fast as well): switches on `in` and `in_r`
 (0.475 V), switches on `out` and `ref` of 20 and 10 um (0.475 V) and of 80 and 40 um (0.469 V),
 switches on the wells and on `out` and `ref` together (0.449 V), the gate line pulled to vss while
 rst_n is low (0.462 V, and the calibration at typ moved two codes as the gate line settled after
 the rise), and the loads' cascode gates held at vss while rst_n is low (the TIA then held, but the
 replica's line escaped its pull-down, 0.475 V, and the calibration at typ ended at code 32 instead
-of 28). The junction's forward current at 0.47 V and -40 C is in the picoamperes. Not mended: the
+of 28). Not mended: the
 rows startup_forward_bias and powerup_forward_bias stay open at 100 us ramps (signoff/pending);
-the switches on `out` and `ref` are kept. A fix needs the loads held off at a supply where no
-switch conducts, which a supply monitor could give.
+the switches on `out` and `ref` are kept at 10 and 5 um, since the wider ones gained nothing, and
+hold the wells within 0.19 V on 1 us ramps (CI run of 0c526c8). A fix needs the loads held off at
+a supply where no switch conducts, which a supply monitor could give.
 
 **The bench's ibias above vdd.** The start-up and power-up benches drove ibias from an ideal
 current source with 10 MOhm beside it, which lifted the pin to 1.9 V while the bias cell could not
