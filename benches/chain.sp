@@ -15,7 +15,9 @@ cpd   in vdd 2p
 * supply of their own (vdrv), so that idd_ua counts the IP alone.
 vdrv  vdrv 0 {vdd}
 vclk  clks 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
-vrst  rsts 0 pwl(0 0 1u 0 1.001u {vdd})
+vrst  rstw 0 pwl(0 0 1u 0 1.001u {vdd})
+* high in the operating points after the search (benches/logic.inc's hold)
+brst  rsts 0 v = max(v(rstw), v(hold) * {vdd})
 xbclk clk   clks vdrv 0 sg13g2_buf_1
 xbrst rst_n rsts vdrv 0 sg13g2_buf_1
 cwclk clk   0 10f
@@ -35,5 +37,19 @@ clr   ref 0 0.5p
 set num_threads=1
 tran 0.2n 4.1u
 write chain.raw v(vdd) v(out) v(ref) v(in) v(done) v(rst_n) v(en) v(cmp) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) i(vdd)
+set tcode = 2.95u
+set settled = chain_settled.raw
+.endc
+.include benches/settle.ctl
+* and at code 0, the offset before calibration
+.control
+alter vf0 dc = 0
+alter vf1 dc = 0
+alter vf2 dc = 0
+alter vf3 dc = 0
+alter vf4 dc = 0
+alter vf5 dc = 0
+op
+write chain_code0.raw v(out) v(ref) v(in) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 .endc
 .end

@@ -57,13 +57,20 @@ alterparam c4=1
 reset
 op
 let isink_code63_ua = -i(vin)*1e6
+* code 63 again with rst_n low: what rst_n's rise moves the sinks by, in LSB
+alter vrst dc = 0
+op
+let isink_code63_low_ua = -i(vin)*1e6
 let isink_lsb_na = (op2.isink_code1_ua - op1.isink_code0_ua)*1e3
 let isink_code0_ua = op1.isink_code0_ua
 let isink_code32_ua = op3.isink_code32_ua
+let isink_code63_ua = op4.isink_code63_ua
+let rst_shift_lsb = abs(isink_code63_ua - isink_code63_low_ua) * 1e3 / isink_lsb_na
 print isink_code0_ua
 print isink_code63_ua
 print isink_lsb_na
 print isink_code32_ua
+print rst_shift_lsb
 .endc
 
 .end

@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from poplar_meas import MeasError, emit, find_plot, read_raw, rise_time, run_dir, window_mean  # noqa: E402
+from poplar_meas import (MeasError, emit, find_plot, held_error, pin_code, read_raw, rise_time,  # noqa: E402
+                         run_dir, window_mean)
 
 STEP_A = 30e-6
 
@@ -23,19 +24,19 @@ def main():
     t_done = rise_time(t, tr["v(done)"].real, 0.5 * vdd, after=t_rst)
     if t_done is None or t_done > 2.9e-6:
         raise MeasError("done does not rise before 2.9 us")
-    code = 0
-    for k in range(6):
-        if np.interp(2.95e-6, t, tr[f"v(b{k})"].real) > 0.5 * vdd:
-            code += 1 << k
+    code = pin_code([np.interp(2.95e-6, t, tr[f"v(b{k})"].real) for k in range(6)], vdd)
     emit("code", code)
-    # out and ref sit at vdd while rst_n is low: the offset before calibration is the one the
-    # search meets, at code 0 in the 50 ns before its first trial
-    t_trial = rise_time(t, tr["v(b5)"].real, 0.5 * vdd, after=t_rst)
-    if t_trial is None:
-        raise MeasError("the first trial never comes")
-    emit("err_precal_mv", 1e3 * window_mean(t, np.abs(out - ref), t_trial - 50e-9, t_trial - 1e-9))
+    # settled figures: the operating points that the deck takes after the run, with rst_n high
+    # and the pins held at the code found and at code 0
+    settled = held_error(os.path.join(run_dir(), "chain_settled.raw"), code)
+    emit("err_mv", 1e3 * abs(settled))
+    emit("err_signed_mv", 1e3 * settled)
+    emit("err_precal_mv", 1e3 * abs(held_error(os.path.join(run_dir(), "chain_code0.raw"), 0)))
+    # out - ref just after done, once the last trial's step has settled
+    at_done = window_mean(t, out - ref, t_done + 0.2e-6, t_done + 0.3e-6)
+    emit("err_done_mv", 1e3 * at_done)
+    emit("drift_mv", 1e3 * abs(settled - at_done))
     emit("cal_us", (t_done - t_rst) * 1e6)
-    emit("err_mv", 1e3 * window_mean(t, np.abs(out - ref), 2.9e-6, 3.0e-6))
     emit("idd_ua", -1e6 * window_mean(t, tr["i(vdd)"].real, 2.7e-6, 3.0e-6))
     out_pre = window_mean(t, out, 2.9e-6, 3.0e-6)
     out_post = window_mean(t, out, 3.4e-6, 3.5e-6)

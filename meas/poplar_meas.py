@@ -325,6 +325,24 @@ def margin_from_damping(zeta):
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * z2 * z2) - 2 * z2)))
 
 
+def pin_code(bits, vdd):
+    """The code on the DAC's pins b0 to b5 (a list of levels, b0 first), each read against vdd/2."""
+    if len(bits) != 6:
+        raise MeasError(f"{len(bits)} bit levels, not 6")
+    return sum(1 << k for k, level in enumerate(bits) if level > 0.5 * vdd)
+
+
+def held_error(path, code):
+    """out - ref in the operating point of a raw file written with the logic's pins held, after
+    checking that the pins carried `code` there."""
+    op = find_plot(read_raw(path), "Operating Point")
+    vdd = float(op["v(vdd)"].real[0])
+    held = pin_code([float(op[f"v(b{k})"].real[0]) for k in range(6)], vdd)
+    if held != code:
+        raise MeasError(f"'{os.path.basename(path)}' holds code {held}, not {code}")
+    return float(op["v(out)"].real[0] - op["v(ref)"].real[0])
+
+
 # Worst cases
 
 def worst(values, higher_is_worse=True):

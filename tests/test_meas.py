@@ -420,3 +420,39 @@ def test_supply_post_reads_both_runs(tmp_path, monkeypatch, capsys):
     os.remove(tmp_path / "supply_quiet.raw")
     with pytest.raises(MeasError):
         supply.main()
+
+
+# settled figures from the operating points after a search
+
+def _held_op(path, out, ref, code, vdd=1.2):
+    bits = [vdd if code >> k & 1 else 0.0 for k in range(6)]
+    names = ["v(out)", "v(ref)", "v(vdd)"] + [f"v(b{k})" for k in range(6)]
+    write_raw(path, "Operating Point", names, ["voltage"] * len(names),
+              [[out], [ref], [vdd]] + [[b] for b in bits])
+
+
+def test_pin_code_reads_each_bit_against_half_the_supply():
+    from poplar_meas import pin_code
+    assert pin_code([1.2, 0, 0, 1.2, 0, 1.2], 1.2) == 41
+    assert pin_code([0.59, 0.61, 0, 0, 0, 0], 1.2) == 2
+    with pytest.raises(MeasError):
+        pin_code([1.2] * 5, 1.2)
+
+
+def test_held_error_is_out_minus_ref_at_the_held_code(tmp_path):
+    from poplar_meas import held_error
+    path = str(tmp_path / "held.raw")
+    _held_op(path, 0.9987, 1.0, 27)
+    assert held_error(path, 27) == pytest.approx(-1.3e-3, abs=1e-9)
+    _held_op(path, 1.0021, 1.0, 27)
+    assert held_error(path, 27) == pytest.approx(2.1e-3, abs=1e-9)
+
+
+def test_held_error_fails_on_another_code_or_no_file(tmp_path):
+    from poplar_meas import held_error
+    path = str(tmp_path / "held.raw")
+    _held_op(path, 0.9987, 1.0, 26)
+    with pytest.raises(MeasError):
+        held_error(path, 27)
+    with pytest.raises(MeasError):
+        held_error(str(tmp_path / "missing.raw"), 27)

@@ -1,0 +1,44 @@
+poplar-sense recal: a calibration, then rst_n low for 1 us with the supply up, and a second one
+.include cells/poplar.spice
+
+.param idark = 3u
+vdd   vdd 0 {vdd}
+iib   vdd ibias dc 10u
+rib   ibias 0 10meg
+* photodiode: steady dark current and light, beside 2 pF
+ipd   vdd in dc {idark}
+cpd   in vdd 2p
+* clock as in the chain; rst_n rises at 1 us, falls at 3 us and rises again at 4 us
+vdrv  vdrv 0 {vdd}
+vclk  clks 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
+vrst  rstw 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd})
+* high in the operating points after the searches (benches/logic.inc's hold)
+brst  rsts 0 v = max(v(rstw), v(hold) * {vdd})
+xbclk clk   clks vdrv 0 sg13g2_buf_1
+xbrst rst_n rsts vdrv 0 sg13g2_buf_1
+cwclk clk   0 10f
+cwrst rst_n 0 5f
+
+xtop  vdd 0 in out ref ibias clk rst_n b0 b1 b2 b3 b4 b5 cmp en poplar
+cl    out 0 0.5p
+clr   ref 0 0.5p
+
+.model sar_logic d_cosim(simulation="$ROOT/build/sar/sar_cosim.so" delay=100p)
+.include benches/logic.inc
+
+.save v(vdd) v(out) v(ref) v(in) v(xtop.xtop.in_r) v(done) v(rst_n) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
+
+.control
+set num_threads=1
+tran 0.2n 5.9u
+write recal.raw v(vdd) v(out) v(ref) v(in) v(xtop.xtop.in_r) v(done) v(rst_n) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
+set tcode = 2.95u
+set settled = recal_first.raw
+.endc
+.include benches/settle.ctl
+.control
+set tcode = 5.85u
+set settled = recal_second.raw
+.endc
+.include benches/settle.ctl
+.end
