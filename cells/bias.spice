@@ -12,7 +12,8 @@ xmbc  vbnc  vbnc  vss  vss  sg13_lv_nmos w=2u l=8u ng=1
 * the replica's cascode gate has a diode of its own, and vbnc 10 pF to vss, because MC's
 * gate-to-drain capacitance pulls vbnc with out and, through the reference's cascode, ibias too
 xmbcr vbnc_r vbnc_r vss vss sg13_lv_nmos w=2u l=8u ng=1
-xcbc  vbnc  vss  cap_cmim w=81.6u l=81.6u
+xcbc1 vbnc  vss   cap_cmim w=57.7u l=57.7u
+xcbc2 vbnc  vss   cap_cmim w=57.7u l=57.7u
 
 * pMOS mirror
 * Every ratio is a count of equal fingers, since narrow or short copies mirror badly. xmn1 has no
@@ -49,7 +50,10 @@ xmni  rst   rst_n vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * vss but leak 1 nA/um2 at 1 V and 85 C, against the 13 uA that sets vbp.
 * Short channels: at L = 10 um the pMOS's own channel resistance put 1.9 pA/rtHz on the input
 * at 10 MHz.
-xcfp  vdd   vbp   cap_cmim w=141u l=141u
+xcfp1 vdd   vbp   cap_cmim w=70.5u l=70.5u
+xcfp2 vdd   vbp   cap_cmim w=70.5u l=70.5u
+xcfp3 vdd   vbp   cap_cmim w=70.5u l=70.5u
+xcfp4 vdd   vbp   cap_cmim w=70.5u l=70.5u
 xcgp1  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
 xcgp2  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
 xcgp3  vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
@@ -86,68 +90,73 @@ xcgp32 vdd   vbp   vdd  vdd  sg13_lv_pmos w=250u l=2u ng=25
 * load line
 * shared by both loads and filtered, so that its resistor's noise is common too
 xrfn  ibias vbn  vss  rppd w=0.5u l=1923u
-xcfn  vbn   vss   cap_cmim w=81.6u l=81.6u
+xcfn1 vbn   vss   cap_cmim w=57.7u l=57.7u
+xcfn2 vbn   vss   cap_cmim w=57.7u l=57.7u
 xswn2 ibias rst  vbn  vss  sg13_lv_nmos w=4u l=0.13u
 
 * reference output
 * 20 pF to vdd slows the replica's loop to about 2 MHz, so that its own noise above that stays
 * off ref and the gate line's kick reaches ref smoothed
-xcrf  ref   vdd  cap_cmim w=115.5u l=115.5u
+xcrf1 ref   vdd   cap_cmim w=57.75u l=57.75u
+xcrf2 ref   vdd   cap_cmim w=57.75u l=57.75u
+xcrf3 ref   vdd   cap_cmim w=57.75u l=57.75u
+xcrf4 ref   vdd   cap_cmim w=57.75u l=57.75u
 
-* dac reference, 32 copies of the unit sink at 6.25 uA
-* Filtered, since at mid-code its noise reaches `in` almost as it is. 6.25 uA rather than 1.25 uA
-* charges the filter's 15 pF within the start-up time.
-* The current comes from 10 pedestal units on vbp_ped, cascoded like the pedestal reference. Fed
-* from vpm it moved by 37 % per volt of vdd at typ, since xmn1 has no cascode, and the DAC with it.
-xmpd1 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpd2 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpd3 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpd4 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpd5 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpd6 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpd7 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpd8 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpd9 pdd   vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpd10 pdd  vbp_ped vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpdc vnd   vcg  pdd  vdd  sg13_lv_pmos w=20u l=1u ng=10
-xrfd  vnd   vbn_dac vss rppd w=0.5u l=1923u
-xcfd  vbn_dac vss cap_cmim w=100u l=100u
-* bypass while rst_n is low, both halves: vbn_dac sits near mid-supply, where a lone nMOS has
-* only 0.4 V of drive at slow and left the filter settling over 15 us
-xswn3 vnd   rst   vbn_dac vss sg13_lv_nmos w=10u l=0.13u
-xswp3 vnd   rst_n vbn_dac vdd sg13_lv_pmos w=10u l=0.13u
-xmd1  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd2  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd3  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd4  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd5  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd6  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd7  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd8  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd9  vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd10 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd11 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd12 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd13 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd14 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd15 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd16 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd17 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd18 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd19 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd20 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd21 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd22 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd23 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd24 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd25 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd26 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd27 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd28 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd29 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd30 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd31 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
-xmd32 vnd   vnd   vss vss sg13_lv_nmos w=0.3u l=40u
+* dac reference, 128 copies of the unit sink at 25 uA
+* No resistor between the diodes and the sinks' gates: the gates leak up to 19 nA at ff, 1.32 V,
+* 85 C, which across the 1 MOhm filter that stood here moved every sink by two codes after the
+* search. The leak now comes out of 25 uA (0.08 %). The larger bank takes the place of the
+* filter for noise: its current noise reaches the sinks divided by the square root of the copies.
+* The current comes from 40 pedestal units on a line of their own, vbp_dr, cascoded like the
+* pedestal reference. Fed from vpm it moved by 37 % per volt of vdd at typ, since xmn1 has no
+* cascode, and the DAC with it. On vbp_ped it took the kick that the pedestal's gates get when the
+* clamp lets `in` fall from vdd at rst_n's rise (7 mV, recovering over 3 us), and the sinks with it.
+xmpd1 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
+xmpd2 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
+xmpd3 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
+xmpd4 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
+xmpd5 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
+xmpd6 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
+xmpd7 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
+xmpd8 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
+xmpd9 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
+xmpd10 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
+xmpdc vbn_dac vcg pdd vdd  sg13_lv_pmos w=80u l=1u ng=40
+xcfd1 vbn_dac vss cap_cmim w=70.71u l=70.71u
+xcfd2 vbn_dac vss cap_cmim w=70.71u l=70.71u
+* four unit fingers a device
+xmd1  vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd2  vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd3  vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd4  vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd5  vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd6  vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd7  vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd8  vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd9  vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd10 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd11 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd12 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd13 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd14 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd15 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd16 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd17 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd18 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd19 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd20 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd21 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd22 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd23 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd24 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd25 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd26 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd27 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd28 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd29 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd30 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd31 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
+xmd32 vbn_dac vbn_dac vss vss sg13_lv_nmos w=1.2u l=40u ng=4
 
 * pedestal reference, 8 copies of the pedestal unit at 5 uA
 * A low-voltage cascode holds their drain at vdd - Vf, the level of `in` that the pedestal sees:
@@ -167,4 +176,17 @@ xrpc  vdd   spc   vss   rppd w=1u l=192u
 xmcg  vcg   vcg   spc   vdd  sg13_lv_pmos w=16u l=1u ng=8
 xmn5  nb5   ibias vss   vss  sg13_lv_nmos w=8u l=2u ng=1
 xmc5  vcg   vbnc  nb5   vss  sg13_lv_nmos w=8u l=0.5u ng=1
+
+* dac reference line, a copy of the pedestal reference at 5 uA
+xmpq1 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq2 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq3 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq4 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq5 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq6 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq7 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq8 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpqc vbp_dr vcg pdq  vdd  sg13_lv_pmos w=16u l=1u ng=8
+xmn6  nb6   ibias vss   vss  sg13_lv_nmos w=8u l=2u ng=1
+xmc6  vbp_dr vbnc nb6  vss  sg13_lv_nmos w=8u l=0.5u ng=1
 .ends bias
