@@ -1,4 +1,6 @@
+import math
 import os
+
 import pya
 
 # device sizes (um) and unit counts
@@ -32,6 +34,10 @@ RISER_PITCH = 1.6
 P_ROW_PITCH = P_FINGER_W + 12.9
 GATE_PAD_BOTTOM = -2.9
 RES_PITCH = 2.5
+TIE_W = 1.0
+CONT_PITCH = 0.36
+WIRE_W = 0.3
+CLOSING_GAP = 2.0
 
 # track heights in a row, from the device's lower edge: sources and drains over the device,
 # gates below it, well taps below the gates, MB's drains above its well; vdd tracks part in from
@@ -48,7 +54,7 @@ Y_MB = Y_MC + N_FINGER_W + 1.6 + 0.5 - TAP_SLOTS[-1] + 0.4
 Y_MA = Y_MB + P_ROW_PITCH
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -81,10 +87,10 @@ def vias(name, xc, yc, columns=2, rows=2):
 
 
 def stack(xc, yc, first, last, side=0.8):
-    names = ["Metal1", "Metal2", "Metal3", "Metal4"]
+    names = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
     for metal in names[names.index(first):names.index(last) + 1]:
         square(metal, xc, yc, side)
-    for via in ["Via1", "Via2", "Via3"]:
+    for via in ["Via1", "Via2", "Via3", "Via4"]:
         if names.index(first) <= names.index(VIA_BELOW[via]) < names.index(last):
             vias(via, xc, yc)
 
@@ -239,13 +245,37 @@ for y, length, strip_slots, gates, roles in n_rows:
     n_end[y] = x - N_GAP
     row_tracks(y, dict(strip_slots, **{n: [v] for n, v in gates.items()}), X_A0, n_end[y])
 
-# substrate ties below, between and above the nMOS rows
+# substrate ties, drawn rather than placed so that their contacts share one grid where they cross
+contacts = set()
+
+
+def tie(x0, y0, x1, y1):
+    rect("Activ", x0, y0, x1, y1)
+    rect("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    rect("Metal1", x0, y0, x1, y1)
+    inset = 0.15
+    for i in range(math.ceil((x0 + inset) / CONT_PITCH), math.floor((x1 - inset) / CONT_PITCH) + 1):
+        for j in range(math.ceil((y0 + inset) / CONT_PITCH), math.floor((y1 - inset) / CONT_PITCH) + 1):
+            contacts.add((i, j))
+
+
+# below, between and above the nMOS rows; the one above MC runs on under the pMOS rows
 ties = [(Y_MN + GATE_PAD_BOTTOM - 1.6, n_end[Y_MN]), (Y_MN + N_FINGER_W + 0.6, n_end[Y_MN]),
-        (Y_MC + N_FINGER_W + 0.6, n_end[Y_MC])]
+        (Y_MC + N_FINGER_W + 0.6, X_A1)]
 for y, x1 in ties:
-    x0 = left_x["vss"] - 0.6
-    place(pcell("ptap1", w="%gu" % snap(x1 + 0.5 - x0), l="1u"), x0, y)
+    tie(left_x["vss"] - 0.6, y, x1 + 0.5, y + TIE_W)
     stack(left_x["vss"], y + 0.5, "Metal1", "Metal3")
+
+# a ring around the pMOS rows, closed by the tie above MC, with a tie in every gap between wells; the
+# top keeps 0.5 um from the nBuLay of MA's well taps
+ring_bottom = ties[-1][0] + TIE_W
+ring_top = Y_MA + P_FINGER_W + 0.24 + 0.5 + TIE_W
+for column in range(len(P_ROW) + 1):
+    xc = X_A0 + column * pitch
+    tie(xc - TIE_W / 2, ring_bottom, xc + TIE_W / 2, ring_top)
+tie(X_A0 - TIE_W / 2, ring_top - TIE_W, X_A1 + TIE_W / 2, ring_top)
+for i, j in sorted(contacts):
+    square("Cont", i * CONT_PITCH, j * CONT_PITCH, 0.16)
 
 for net, y, x0, x1 in tracks:
     rect("Metal2", x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
@@ -287,7 +317,6 @@ for net, end in ends.items():
 fb = heads["rf"]["R"]
 head_stub(fb, fb[0] + 1.5)
 stack(fb[0] + 1.5, fb[1], "Metal1", "Metal3", 1.2)
-label("Metal3", "fb", fb[0] + 0.9, fb[1] - 0.6, fb[0] + 2.1, fb[1] + 0.6)
 
 # MIM capacitors: Cf_r beside the risers, Cpr beyond it, Cf past fb
 cap_ends = []
@@ -328,8 +357,36 @@ for side in (left_x, right_x):
         for y in ys:
             if any(n == net and abs(ty - y) < 1e-6 for n, ty, _, _ in tracks):
                 vias("Via2", x, y)
-        if net not in ("ya", "yr") and (side is left_x or net != "vdd"):
+        if net not in ("ya", "yr", "fb_r") and (side is left_x or net != "vdd"):
             label("Metal3", net, x - 0.4, max(ys) - 0.4, x + 0.4, max(ys) + 0.4)
+
+
+# feedback wires: fb over out's track in MC's row, fb_r over ref's track above MB, each ending
+# CLOSING_GAP short of a landing on its riser. The level above closes the gap, so that fb and fb_r
+# stay ports and the loop benches keep their break.
+def wire(metal, points):
+    half = WIRE_W / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        rect(metal, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def closing(metal, net, riser, y, points):
+    stack(left_x[riser], y, "Metal3", metal)
+    end = left_x[riser] + 0.4 + CLOSING_GAP + WIRE_W / 2
+    wire(metal, points + [(end, y)])
+    label(metal, net, end - WIRE_W / 2, y - WIRE_W / 2, end + 1.0, y + WIRE_W / 2)
+
+
+# fb rises to Metal5 to pass over the Metal4 wire from Cf to in, and runs below the resistors
+fb_x = fb[0] + 1.5
+square("Metal5", fb_x, fb[1], 0.8)
+vias("Via4", fb_x, fb[1])
+out_y = Y_MC + N_SLOTS[0]
+turn_x = n_end[Y_MC] + 1.0
+closing("Metal5", "fb", "out", out_y, [(fb_x, fb[1]), (fb_x, Y_MC - 2.0), (turn_x, Y_MC - 2.0), (turn_x, out_y)])
+
+ref_y = Y_MB + DRAIN_SLOTS[2]
+closing("Metal4", "fb_r", "ref", ref_y, [(right_x["fb_r"], cfr_y + CFR_SIDE - 1.5), (right_x["fb_r"], ref_y)])
 
 os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/core.gds")
