@@ -1,9 +1,9 @@
 * the search in d_cosim behind bridges, driving the pins through kit buffers
-* vector order of rtl/sar_cosim.sv: in {clk, rst_n, cmp}, out {code[5:0], done, en}
+* vector order of rtl/sar_cosim.sv: in {clk, rst_n, cmp}, out {code[5:0], done, en, range}
 abrin [clk rst_n cmp] [clk_d rst_n_d cmp_d] bridge_in
 .model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
-asar  [clk_d rst_n_d cmp_d] [c5_d c4_d c3_d c2_d c1_d c0_d done_d en_d] sar_logic
-abrout [c5_d c4_d c3_d c2_d c1_d c0_d done_d en_d] [c5 c4 c3 c2 c1 c0 donei eni] bridge_out
+asar  [clk_d rst_n_d cmp_d] [c5_d c4_d c3_d c2_d c1_d c0_d done_d en_d range_d] sar_logic
+abrout [c5_d c4_d c3_d c2_d c1_d c0_d done_d en_d range_d] [c5 c4 c3 c2 c1 c0 donei eni rangei] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 * kit buffers to the pins, as the logic's standard cells drive them; 5 fF of wire on each pin
 xbf0  b0   c0    vdd 0 sg13g2_buf_1
@@ -14,6 +14,7 @@ xbf4  b4   c4    vdd 0 sg13g2_buf_1
 xbf5  b5   c5    vdd 0 sg13g2_buf_1
 xbfd  done donei vdd 0 sg13g2_buf_1
 xbfe  en   eni   vdd 0 sg13g2_buf_1
+xbfr  range rangei vdd 0 sg13g2_buf_1
 cw0   b0   0 5f
 cw1   b1   0 5f
 cw2   b2   0 5f
@@ -22,5 +23,6 @@ cw4   b4   0 5f
 cw5   b5   0 5f
 cwd   done 0 5f
 cwe   en   0 5f
+cwrg  range 0 5f
 cwc   cmp  0 5f
 

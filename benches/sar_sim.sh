@@ -18,6 +18,9 @@ run_bench() {
         echo "$name: compile failed"
         sed 's/^/  /' "$out/$name.compile.log" | head -40
         status=1
+        for figure in $figures; do
+            MISSING[$figure]=1
+        done
         return
     fi
     if ! vvp -n "$vvp" >"$log" 2>&1; then

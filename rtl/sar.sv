@@ -6,7 +6,8 @@ module sar (
     input  logic       cmp,     // comparator: 1 = TIA output above the replica
     output logic [5:0] code,    // to the current DAC, b5 = MSB
     output logic       done,    // high once the code is found; held until rst_n falls
-    output logic       en       // comparator clock gate: high while calibrating
+    output logic       en,      // comparator clock gate: high while calibrating
+    output logic       range    // with done: the search ended at code 0 or 63, null not reached
 );
 
     // Clock gates in a row: after done the clock stops at the first, and while rst_n is low it
@@ -16,8 +17,11 @@ module sar (
     logic clk_sync, clk_sync_en;
     logic clk_search, clk_search_en;
 
+    // The search gate opens on rst_meta, a clock before rst_sync_n, so that the search's first
+    // falling edge is the one just after rst_sync_n rises. The gate's latch holds rst_meta from
+    // the next rising edge on, as the synchroniser's second register does.
     assign clk_sync_en   = !done;
-    assign clk_search_en = (rst_sync_n && !done) || en;
+    assign clk_search_en = (rst_meta && !done) || en;
 
 `ifdef SYNTHESIS
     // sg13g2_lgcp_1, which the platform lists as don't-use: instantiated here
@@ -42,56 +46,60 @@ module sar (
         if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
         else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
 
-    // search state
+    // search state, all at falling edges
+    // A trial's code is set at a falling edge and strobed at the last rising edge before the
+    // falling edge that takes cmp and sets the next code. Bits 5 and 4 settle a clock and a half,
+    // bits 3 to 0 half a clock.
     typedef enum logic [1:0] {
-        IDLE   = 2'd0,  // waiting for the first edge out of reset
-        STROBE = 2'd1,  // code under trial is out; the next rising edge strobes
-        DECIDE = 2'd2,  // strobe done, cmp taken at the fall; the next rising edge decides
+        IDLE   = 2'd0,  // waiting for the first falling edge out of reset
+        SETTLE = 2'd1,  // the next clk high only settles the code
+        STROBE = 2'd2,  // the next clk high strobes; cmp is taken at the fall after it
         FOUND  = 2'd3   // done: code held
     } phase_t;
 
     phase_t     phase;
-    logic [5:0] trial;  // one-hot: the bit under trial
-    logic       cmp_q;  // cmp taken at the falling edge after the strobe
+    logic [5:0] trial;    // one-hot: the bit under trial
+    logic [5:0] decided;  // code with the bit under trial decided by cmp
 
-    always_ff @(posedge clk_search or negedge rst_sync_n)
+    // the DAC sinks too much: clear the bit under trial
+    assign decided = cmp ? code & ~trial : code;
+
+    always_ff @(negedge clk_search or negedge rst_sync_n)
         if (!rst_sync_n) begin
             phase <= IDLE;
             trial <= 6'b0;
             code  <= 6'b0;
             done  <= 1'b0;
+            range <= 1'b0;
         end else begin
             case (phase)
-                IDLE: begin                          // first trial: MSB
-                    phase <= STROBE;
+                IDLE: begin
+                    phase <= SETTLE;
                     trial <= 6'b100000;
                     code  <= 6'b100000;
                 end
-                STROBE: phase <= DECIDE;             // comparator evaluates in this clk high
-                DECIDE: begin                        // decide the bit, set the next one
-                    code  <= (cmp_q ? code & ~trial : code) | (trial >> 1);
+                SETTLE: phase <= STROBE;
+                STROBE: begin
+                    code  <= decided | (trial >> 1);
                     trial <= trial >> 1;
-                    if (trial[0]) begin              // LSB decided: finished
+                    if (trial[0]) begin
                         phase <= FOUND;
                         done  <= 1'b1;
+                        range <= &decided || ~|decided;
+                    end else if (trial[5]) begin
+                        phase <= SETTLE;
                     end else begin
                         phase <= STROBE;
                     end
                 end
-                FOUND: ;                             // hold code and done until reset
+                FOUND: ;
             endcase
         end
-
-    // falling-edge registers
-    // cmp is taken only at the fall that ends a strobe (phase DECIDE during that clk high).
-    always_ff @(negedge clk_search or negedge rst_sync_n)
-        if (!rst_sync_n)           cmp_q <= 1'b0;
-        else if (phase == DECIDE)  cmp_q <= cmp;
 
     // en changes only at falling edges and has no asynchronous clear, so a reset arriving
     // mid-search never cuts a strobe short: the comparator's gate (clk and en) sees it low
     // only while clk is low
     always_ff @(negedge clk_search)
-        en <= rst_sync_n && (phase == STROBE || (phase == DECIDE && !trial[0]));
+        en <= rst_sync_n && (phase == SETTLE || (phase == STROBE && !trial[0]));
 
 endmodule

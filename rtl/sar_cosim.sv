@@ -4,11 +4,11 @@
 // vector, mapped from the leftmost bit down
 module sar_cosim (
     input  logic [2:0] dig_in,   // {clk, rst_n, cmp}
-    output logic [7:0] dig_out   // {code[5:0], done, en}
+    output logic [8:0] dig_out   // {code[5:0], done, en, range}
 );
 
     logic [5:0] code;
-    logic       done, en;
+    logic       done, en, range;
 
     sar u_sar (
         .clk  (dig_in[2]),
@@ -16,9 +16,10 @@ module sar_cosim (
         .cmp  (dig_in[0]),
         .code (code),
         .done (done),
-        .en   (en)
+        .en   (en),
+        .range(range)
     );
 
-    assign dig_out = {code, done, en};
+    assign dig_out = {code, done, en, range};
 
 endmodule

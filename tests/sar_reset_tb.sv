@@ -9,9 +9,10 @@ module sar_reset_tb;
     logic       rst_n = 1'b0;
     logic       cmp;
     wire  [5:0] code;
-    wire        done, en;
+    wire        done, en, range;
 
-    sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .done(done), .en(en));
+    sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .done(done), .en(en),
+             .range(range));
 
     int seed = 77031;
     int unknown = 0;
@@ -31,10 +32,10 @@ module sar_reset_tb;
     endfunction
 
     task automatic look();
-        logic [7:0] v;
-        v = {code, done, en};
+        logic [8:0] v;
+        v = {code, done, en, range};
         looks++;
-        for (int b = 0; b < 8; b++)
+        for (int b = 0; b < 9; b++)
             if (v[b] !== 1'b0 && v[b] !== 1'b1) unknown++;
     endtask
 
@@ -69,7 +70,7 @@ module sar_reset_tb;
             #0.01            if (rises > SKIP) look();    // just after the fall
         end
         if (rst_n !== 1'b0 || looks == 0) unknown++;   // the test itself went wrong
-        $display("%0d looks at 8 output bits over %0d clock cycles in reset", looks, CYCLES);
+        $display("%0d looks at 9 output bits over %0d clock cycles in reset", looks, CYCLES);
         $display("%0d edges of the search clock in reset from rising edge %0d on", search_edges,
                  SKIP);
         $display("unknown_after_reset = %0d", unknown);

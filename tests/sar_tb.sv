@@ -5,23 +5,24 @@
 module sar_tb;
 
     localparam real TCLK       = 100.0;  // 10 MHz
-    localparam int  MAX_CLOCKS = 17;     // rst_n rise to done
+    localparam real MAX_CLOCKS = 10.5;   // rst_n rise to done
     localparam real TDEC       = 8.0;    // comparator decision after the strobe edge
     localparam real THOLD      = 2.0;    // answer kept past the capture fall
     localparam real TOBS       = 1.0;    // look at the outputs this long after an edge
     localparam int  HOLD_CLKS  = 6;      // clocks watched after done
-    // rising edges of clk from the rise of rst_n to done: two in the synchroniser, one to the
-    // first trial, two for each bit; the search clock passes all but the synchroniser's two
-    localparam int  SEARCH_CLOCKS = 15;
-    localparam int  GATED_CLOCKS  = 13;
+    // Rising edges of clk from the rise of rst_n to done: two in the synchroniser, one while the
+    // first code settles, then the trials. The search clock passes all but the first.
+    localparam int  SEARCH_CLOCKS = 10;
+    localparam int  GATED_CLOCKS  = 9;
 
     logic       clk = 1'b0;
     logic       rst_n;            // unknown until the bench drives it low at time 0
     wire        cmp;
     wire  [5:0] code;
-    wire        done, en;
+    wire        done, en, range;
 
-    sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .done(done), .en(en));
+    sar dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .code(code), .done(done), .en(en),
+             .range(range));
 
     always #(TCLK / 2) clk = ~clk;
 
@@ -32,8 +33,8 @@ module sar_tb;
     task automatic check(input bit ok, input string what);
         if (!ok) begin
             failures++;
-            $display("FAIL %s at %0.1f ns: %s (code %b, done %b, en %b)",
-                     case_name, $realtime, what, code, done, en);
+            $display("FAIL %s at %0.1f ns: %s (code %b, done %b, en %b, range %b)",
+                     case_name, $realtime, what, code, done, en, range);
         end
     endtask
 
@@ -60,20 +61,44 @@ module sar_tb;
         end
 
     // monitors
-    realtime t_posedge = -1.0;
+    realtime t_negedge = -1.0;
     realtime t_done    = -1.0;
 
-    always @(posedge clk) t_posedge = $realtime;
+    always @(negedge clk) t_negedge = $realtime;
 
-    // code and done move only at rising edges, but for the asynchronous clear of reset
-    always @(code or done)
+    // code, done and range move only at falling edges, but for the asynchronous clear of reset
+    always @(code or done or range)
         if (rst_n === 1'b1 && $realtime > 0)
-            check($realtime == t_posedge, "code or done moved away from a rising clock edge");
+            check($realtime == t_negedge, "code, done or range moved away from a falling clock edge");
 
     always @(en)
         if ($realtime > 0) check(clk === 1'b0, "en changed while clk was high");
 
     always @(posedge done) t_done = $realtime;
+
+    // range is low while searching and in reset
+    always @(clk) begin
+        #(TOBS);
+        if (done !== 1'b1) check(range === 1'b0, "range high without done");
+    end
+
+    // The search's trace from the last rise of rst_n: every rising edge of clk with en, and every
+    // new code.
+    realtime    rise_times[$];
+    logic       rise_en[$];
+    realtime    code_times[$];
+    logic [5:0] code_values[$];
+
+    always @(posedge clk) begin
+        rise_times.push_back($realtime);
+        rise_en.push_back(en);
+    end
+
+    always @(code)
+        if (rst_n === 1'b1) begin
+            code_times.push_back($realtime);
+            code_values.push_back(code);
+        end
 
     always @(negedge done)
         if (rst_n === 1'b1) check(1'b0, "done fell while rst_n was high");
@@ -138,13 +163,76 @@ module sar_tb;
         rst_n = 1'b0;
         free_run = 1'b0;
         #(TOBS);
-        check(code === 6'd0 && done === 1'b0, "code and done not cleared at once by reset");
+        check(code === 6'd0 && done === 1'b0 && range === 1'b0,
+              "code, done and range not cleared at once by reset");
         @(posedge clk);
         check(en === (phase > TCLK / 2 ? en_before : 1'b0),
               "en not held to the first fall of clk after reset");
         @(posedge clk);
         #(TOBS);
-        check(code === 6'd0 && done === 1'b0 && en === 1'b0, "outputs not clear in reset");
+        check(code === 6'd0 && done === 1'b0 && en === 1'b0 && range === 1'b0,
+              "outputs not clear in reset");
+    endtask
+
+    // rising edges of clk in the trial of a bit: two where the code settles a whole clock before
+    // its strobe, one where it settles half a clock
+    function automatic int trial_clocks(input int bit_index);
+        return bit_index >= 4 ? 2 : 1;
+    endfunction
+
+    // The trials in the trace: each bit's code in order, its rising edges of clk up to the next
+    // code (or done), the last of them its strobe, with en high from the first strobe to the last.
+    task automatic check_trials(input int thr_value, output string clocks);
+        logic [5:0] trial_code[6];
+        logic [5:0] final_code;
+        realtime    t_start, t_end, t_strobe, t_first_strobe, settle;
+        int         c, i, n, changes;
+
+        c = 32;
+        for (i = 5; i >= 0; i--) begin
+            trial_code[i] = 6'(c);
+            c = (c > thr_value ? c & ~(1 << i) : c) | (i > 0 ? 1 << (i - 1) : 0);
+        end
+        final_code = 6'(c);
+        changes = final_code === trial_code[0] ? 6 : 7;
+
+        clocks = "";
+        if (code_values.size() != changes) begin
+            check(1'b0, $sformatf("%0d codes during the search, expected %0d",
+                                  code_values.size(), changes));
+            return;
+        end
+        for (i = 5; i >= 0; i--)
+            check(code_values[5 - i] === trial_code[i],
+                  $sformatf("trial code of bit %0d is %0d, expected %0d", i, code_values[5 - i],
+                            trial_code[i]));
+        check(code_values[changes - 1] === final_code, "decision of bit 0");
+
+        t_first_strobe = -1.0;
+        for (i = 5; i >= 0; i--) begin
+            t_start  = code_times[5 - i];
+            t_end    = i > 0 ? code_times[6 - i] : t_done;
+            t_strobe = -1.0;
+            n = 0;
+            foreach (rise_times[j])
+                if (rise_times[j] > t_start && rise_times[j] < t_end) begin
+                    n++;
+                    t_strobe = rise_times[j];
+                end
+            settle = t_strobe - t_start;
+            clocks = {clocks, $sformatf(" %0d", n)};
+            check(n == trial_clocks(i), $sformatf("bit %0d took %0d clocks, expected %0d", i, n,
+                                                  trial_clocks(i)));
+            check(n > 0 && settle >= (trial_clocks(i) == 1 ? TCLK / 2 : TCLK),
+                  $sformatf("code of bit %0d steady only %0.1f ns before its strobe", i, settle));
+            if (t_first_strobe < 0) t_first_strobe = t_strobe;
+        end
+
+        // en from the first strobe through the last (t_strobe is bit 0's)
+        foreach (rise_times[j])
+            if (rise_times[j] >= t_first_strobe && rise_times[j] <= t_strobe)
+                check(rise_en[j] === 1'b1,
+                      $sformatf("en low at the rising edge at %0.1f ns", rise_times[j]));
     endtask
 
     // One calibration from a reset already asserted. abort_after > 0: reset again, in the middle
@@ -152,7 +240,9 @@ module sar_tb;
     // after the release, and return.
     task automatic calibrate(input int target, input int offset, input int tol, input real phase,
                              input int abort_after, input real abort_phase = 0.2 * TCLK);
-        int c, nxt, ans, i, edges, clk0, search0;
+        int c, edges, clk0, search0;
+        bit range_expected;
+        string clocks;
         realtime t_rise;
         thr = target + offset;
         t_done = -1.0;
@@ -162,6 +252,10 @@ module sar_tb;
         t_rise = $realtime;
         clk0 = clk_rises;
         search0 = search_rises;
+        rise_times.delete();
+        rise_en.delete();
+        code_times.delete();
+        code_values.delete();
 
         if (abort_after > 0) begin
             repeat (abort_after) @(posedge clk);
@@ -173,37 +267,18 @@ module sar_tb;
             return;
         end
 
-        // the first trial code appears within four edges (synchroniser, then the first code)
         edges = 0;
-        do begin
-            @(posedge clk);
+        while (done !== 1'b1 && edges < 2 * SEARCH_CLOCKS) begin
+            @(negedge clk);
             #(TOBS);
             edges++;
-        end while (code === 6'd0 && edges < 4);
-        check(code === 6'b100000, "first trial code is not the MSB");
-
-        c = 32;
-        for (i = 5; i >= 0; i--) begin
-            // just after edge k: the code under trial is out
-            check(code === 6'(c), $sformatf("trial code of bit %0d", i));
-            check(done === 1'b0, "done before the search ended");
-            @(posedge clk);               // edge k+1: the strobe
-            check(en === 1'b1, $sformatf("en low at the strobe of bit %0d", i));
-            ans = (c > thr);
-            #(TOBS);
-            check(code === 6'(c), $sformatf("code moved at the strobe edge of bit %0d", i));
-            @(posedge clk);               // edge k+2: the decision
-            if (i > 0) check(en === 1'b1, "en low while calibrating");
-            #(TOBS);
-            nxt = (ans ? c & ~(1 << i) : c) | (i > 0 ? 1 << (i - 1) : 0);
-            check(code === 6'(nxt), $sformatf("decision of bit %0d", i));
-            c = nxt;
         end
-
-        check(done === 1'b1, "done not high after the last decision");
+        check(done === 1'b1, $sformatf("done not high %0d clocks after rst_n", edges));
         check(en === 1'b0, "en high after done");
+
+        check_trials(thr, clocks);
         check(t_done >= t_rise && t_done - t_rise <= MAX_CLOCKS * TCLK,
-              "done later than 17 clocks after the rise of rst_n");
+              $sformatf("done later than %0.1f clocks after the rise of rst_n", MAX_CLOCKS));
         check(clk_rises - clk0 == SEARCH_CLOCKS && search_rises - search0 == GATED_CLOCKS,
               $sformatf("done after %0d clocks (%0d gated), expected %0d (%0d)", clk_rises - clk0,
                         search_rises - search0, SEARCH_CLOCKS, GATED_CLOCKS));
@@ -214,10 +289,15 @@ module sar_tb;
             check(int'(code) >= clamp63(target) - tol && int'(code) <= clamp63(target) + tol,
                   $sformatf("code found %0d, expected %0d within %0d LSB", code,
                   clamp63(target), tol));
-        $display("%s: target %0d LSB, offset %0d LSB, code %0d, done %0.2f clocks after rst_n",
-                 case_name, target, offset, code, (t_done - t_rise) / TCLK);
 
-        // done and the code hold, en stays low, whatever cmp does
+        // the null is out of reach when the comparator's threshold is at or beyond an end
+        range_expected = clamp63(thr) == 0 || clamp63(thr) == 63;
+        check(range === range_expected, $sformatf("range %b, expected %b", range, range_expected));
+        $display({"%s: target %0d LSB, offset %0d LSB, code %0d, range %b, done %0.2f clocks ",
+                  "after rst_n, clocks per trial from bit 5:%s"},
+                 case_name, target, offset, code, range, (t_done - t_rise) / TCLK, clocks);
+
+        // done, range and the code hold, en stays low, whatever cmp does
         c = code;
         free_run = 1'b1;
         repeat (HOLD_CLKS) begin
@@ -226,7 +306,8 @@ module sar_tb;
             @(posedge clk);
             cmp_rand = draw(0, 1);
             #(TOBS);
-            check(code === 6'(c) && done === 1'b1 && en === 1'b0, "code or done not held after done");
+            check(code === 6'(c) && done === 1'b1 && en === 1'b0 && range === range_expected,
+                  "code, done or range not held after done");
         end
     endtask
 
