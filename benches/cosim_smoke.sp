@@ -86,7 +86,10 @@ echo "range_searching_2 = $&range_search_2"
 * after done, range low at 37, high at 63 and low through the search that ends there.
 * (ok stays 0 if a measure failed and left a figure undefined)
 let ok = 0
-let ok = (code_1 eq 37) and (code_2 eq 63) and (done_at_1 gt 0.5) and (done_at_2 gt 0.5) and (cal_us_1 le 1.1) and (cal_us_2 le 1.1) and (en_at_1 lt 0.5) and (range_at_1 lt 0.5) and (range_at_2 gt 0.5) and (range_search_2 lt 0.5)
+let ok_1 = (code_1 eq 37) and (done_at_1 gt 0.5) and (cal_us_1 le 1.1) and (en_at_1 lt 0.5)
+let ok_2 = (code_2 eq 63) and (done_at_2 gt 0.5) and (cal_us_2 le 1.1)
+let ok_range = (range_at_1 lt 0.5) and (range_at_2 gt 0.5) and (range_search_2 lt 0.5)
+let ok = ok_1 and ok_2 and ok_range
 if ok eq 0
   echo "cosim smoke test FAILED"
   quit 1

@@ -10,8 +10,9 @@ module sar_tb;
     localparam real THOLD      = 2.0;    // answer kept past the capture fall
     localparam real TOBS       = 1.0;    // look at the outputs this long after an edge
     localparam int  HOLD_CLKS  = 6;      // clocks watched after done
-    // Rising edges of clk from the rise of rst_n to done: two in the synchroniser, one while the
-    // first code settles, then the trials. The search clock passes all but the first.
+    // Rising edges of clk from the rise of rst_n to done: two in the synchroniser, then two for
+    // each of bits 5 and 4 and one for each of bits 3 to 0. The search clock passes all but the
+    // first.
     localparam int  SEARCH_CLOCKS = 10;
     localparam int  GATED_CLOCKS  = 9;
 
@@ -69,7 +70,8 @@ module sar_tb;
     // code, done and range move only at falling edges, but for the asynchronous clear of reset
     always @(code or done or range)
         if (rst_n === 1'b1 && $realtime > 0)
-            check($realtime == t_negedge, "code, done or range moved away from a falling clock edge");
+            check($realtime == t_negedge,
+                  "code, done or range moved away from a falling clock edge");
 
     always @(en)
         if ($realtime > 0) check(clk === 1'b0, "en changed while clk was high");
@@ -290,7 +292,7 @@ module sar_tb;
                   $sformatf("code found %0d, expected %0d within %0d LSB", code,
                   clamp63(target), tol));
 
-        // the null is out of reach when the comparator's threshold is at or beyond an end
+        // a threshold of exactly 0 or 63 LSB looks to the search like one beyond that end
         range_expected = clamp63(thr) == 0 || clamp63(thr) == 63;
         check(range === range_expected, $sformatf("range %b, expected %b", range, range_expected));
         $display({"%s: target %0d LSB, offset %0d LSB, code %0d, range %b, done %0.2f clocks ",
