@@ -17,9 +17,10 @@ module sar (
     logic clk_sync, clk_sync_en;
     logic clk_search, clk_search_en;
 
-    // The search gate opens on rst_meta, a clock before rst_sync_n, so that the search's first
-    // falling edge is the one just after rst_sync_n rises. The gate's latch holds rst_meta from
-    // the next rising edge on, as the synchroniser's second register does.
+    // The search's gate opens on rst_meta, a clock ahead of rst_sync_n, so that the search's first
+    // falling edge comes half a clock after rst_sync_n rises. The gate's latch takes rst_meta at
+    // the same rising edge as the synchroniser's second register, so it has the same clock to
+    // settle.
     assign clk_sync_en   = !done;
     assign clk_search_en = (rst_meta && !done) || en;
 
