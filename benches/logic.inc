@@ -1,9 +1,9 @@
 * the search in d_cosim behind bridges, driving the pins through kit buffers
-* vector order of rtl/sar_cosim.sv: in {clk, rst_n, cmp}, out {code[5:0], done, en}
+* vector order of rtl/sar_cosim.sv: in {clk, rst_n, cmp}, out {code[5:0], done, en, range}
 abrin [clk rst_n cmp] [clk_d rst_n_d cmp_d] bridge_in
 .model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
-asar  [clk_d rst_n_d cmp_d] [c5_d c4_d c3_d c2_d c1_d c0_d done_d en_d] sar_logic
-abrout [c5_d c4_d c3_d c2_d c1_d c0_d done_d en_d] [c5l c4l c3l c2l c1l c0l donei enl] bridge_out
+asar  [clk_d rst_n_d cmp_d] [c5_d c4_d c3_d c2_d c1_d c0_d done_d en_d range_d] sar_logic
+abrout [c5_d c4_d c3_d c2_d c1_d c0_d done_d en_d range_d] [c5l c4l c3l c2l c1l c0l donei enl rangei] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 * the bench's hold, 0 through the transient
 * An operating point after the search sets hold to 1 and f0 to f5 to the code it found: the pins
@@ -31,6 +31,7 @@ xbf4  b4   c4    vdd 0 sg13g2_buf_1
 xbf5  b5   c5    vdd 0 sg13g2_buf_1
 xbfd  done donei vdd 0 sg13g2_buf_1
 xbfe  en   eni   vdd 0 sg13g2_buf_1
+xbfr  range rangei vdd 0 sg13g2_buf_1
 cw0   b0   0 5f
 cw1   b1   0 5f
 cw2   b2   0 5f
@@ -39,5 +40,5 @@ cw4   b4   0 5f
 cw5   b5   0 5f
 cwd   done 0 5f
 cwe   en   0 5f
+cwrg  range 0 5f
 cwc   cmp  0 5f
-
