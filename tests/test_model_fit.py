@@ -263,11 +263,24 @@ def test_step_overshoot_of_a_second_order_fall():
     unit = 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * x))
     vout = 1.0 - 0.37 * unit
     vin = 1.0 + 0.06 * unit
-    overshoot, least = fit.step_figures(t, vin, vout, 1.2, 100e-9, 1.1e-6)
+    overshoot, least, settle = fit.step_figures(t, vin, vout, 1.2, 100e-9, 1.1e-6)
     assert overshoot == pytest.approx(math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2)), rel=0.01)
     assert least == pytest.approx(1.2 - 1.06 - 0.06 * overshoot, rel=0.01)
+    # the last time the error's envelope-bounded ringing leaves 1 %, found on a fine grid of the
+    # closed form: 2.02 / (zeta wn) lies in the third lobe here
+    fine = np.linspace(0, 300e-9, 300001)
+    error = np.exp(-zeta * wn * fine) * (np.cos(wd * fine) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * fine))
+    expected = fine[np.nonzero(np.abs(error) > 0.01)[0][-1]]
+    assert settle == pytest.approx(expected, rel=0.01)
     with pytest.raises(MeasError):
         fit.step_figures(t, vin, 2.0 - vout, 1.2, 100e-9, 1.1e-6)
+
+
+def test_step_that_has_not_settled_fails():
+    t = np.linspace(0, 0.6e-6, 1201)
+    vout = 1.0 - 0.1 * np.clip((t - 100e-9) / 0.5e-6, 0, 1)
+    with pytest.raises(MeasError):
+        fit.step_figures(t, np.ones_like(t), vout, 1.2, 100e-9, 0.6e-6)
 
 
 # ---- DAC line ------------------------------------------------------------------------------------
@@ -464,3 +477,170 @@ echo "fit: in_32m = $&in_32m"
         gain = fit.noise_gain([f], p, 2e-12, 0.5e-12)
         want = fit.noise_density([f], 3e-12, 100e3, 12e-9, gain)[0] * 1e12
         assert got[name] == pytest.approx(want, rel=0.01), name
+
+
+# ---- levels of light -----------------------------------------------------------------------------
+
+def test_ramp_area_by_hand():
+    # value 1 up to 0, 0.5 at 0.1, 0.2 at 0.3, then held
+    assert fit.ramp_area(-0.2, 0.1, 0.3, 1.0, 0.5, 0.2) == pytest.approx(-0.2)
+    assert fit.ramp_area(0.1, 0.1, 0.3, 1.0, 0.5, 0.2) == pytest.approx(0.075)
+    assert fit.ramp_area(0.3, 0.1, 0.3, 1.0, 0.5, 0.2) == pytest.approx(0.075 + 0.07)
+    assert fit.ramp_area(0.5, 0.1, 0.3, 1.0, 0.5, 0.2) == pytest.approx(0.145 + 0.04)
+    for y in (-0.3, 0.01, 0.1, 0.16, 0.4):
+        x = fit.ramp_inverse(y, 0.1, 0.3, 1.0, 0.5, 0.2)
+        assert fit.ramp_area(x, 0.1, 0.3, 1.0, 0.5, 0.2) == pytest.approx(y, abs=1e-12)
+
+
+def test_level_knots_from_a_sweep():
+    current = np.arange(3e-6, 40e-6, 2e-6)
+    vin = 1.0 + 2e3 * (current - 3e-6)
+    vout = 1.0 - 12e3 * (current - 3e-6)
+    knots = fit.level_knots(current, vin, vout, 3e-6, 1.0)
+    assert knots["well"] == pytest.approx((0.02, 0.06))
+    assert knots["fall"] == pytest.approx((0.12, 0.36))
+    assert knots["span"] == pytest.approx((0.14, 0.42))
+    with pytest.raises(MeasError):
+        fit.level_knots(current, 2.0 - vin, vout, 3e-6, 1.0)
+    with pytest.raises(MeasError):
+        fit.level_knots(current[:10], vin[:10], vout[:10], 3e-6, 1.0)
+
+
+def test_level_fit_recovers_the_stage_at_full_scale():
+    full = dict(STAGE, gmb=0.6e-3, ro=70e3, rf=14.3e3, cin=1.9e-12, co=0.33e-12, cf=0.15e-12)
+    responses = _responses(full, (1e-12, 2e-12))
+    got, rms = fit.fit_two_node(responses, 0.5e-12, 14e3, fixed={"tau": STAGE["tau"]}, start=STAGE)
+    assert rms < 1e-4
+    for name in ("gmb", "ro", "rf", "cin", "co", "cf"):
+        assert got[name] == pytest.approx(full[name], rel=0.02), name
+
+
+# ---- fits judged ---------------------------------------------------------------------------------
+
+def _row_limit(name):
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "poplar.toml"), "rb") as fh:
+        rows = tomllib.load(fh)["spec"]
+    return next(row["max"] for row in rows if row["name"] == name)
+
+
+def test_extra_pole_at_15_mhz_is_flagged():
+    # a stage with a pole at 15 MHz beyond the two nodes is another circuit: the fit must fail or
+    # land outside the physical ranges
+    f = _freqs()
+    pole = 1 / (1 + 1j * f / 15e6)
+    responses = {cpd: (f, fit.two_node(f, STAGE, cpd, 0.5e-12) * pole) for cpd in (1e-12, 2e-12)}
+    try:
+        got, rms = fit.fit_two_node(responses, 0.5e-12, rf_start=13e3)
+    except MeasError:
+        return
+    assert fit.out_of_range(got) or rms * 100 > _row_limit("model_stage_fit")
+
+
+def test_nonsense_clip_curve_is_flagged():
+    p = _clip_stage(**CLAMP)
+    inet, vin, _ = _sweep(p)
+    vout = 0.6 + 0.4 * np.sin(inet / 7e-6)
+    try:
+        _, rms, _ = fit.fit_clip(inet, vin, vout, _start(p), 1.2)
+    except MeasError:
+        return
+    assert rms * 1e3 > _row_limit("model_clip_fit")
+
+
+def test_out_of_range_names_each_value_outside():
+    good = dict(STAGE, vf=0.2, cmp_offset=1e-3, gmb_top=0.5e-3)
+    assert fit.out_of_range(good) == []
+    bad = dict(good, co=12.5e-12, tau=6e-9, gmb_top=20e-3, cmp_offset=-50e-3, vf=float("nan"))
+    assert sorted(fit.out_of_range(bad)) == ["cmp_offset", "co", "gmb_top", "tau", "vf"]
+
+
+def test_fit_stops_on_no_convergence(monkeypatch):
+    class Failed:
+        success = False
+        message = "the iteration limit was reached"
+    monkeypatch.setattr(fit, "least_squares", lambda *a, **k: Failed())
+    with pytest.raises(MeasError):
+        fit.fit_two_node(_responses(STAGE, (1e-12, 2e-12)), 0.5e-12, rf_start=13e3)
+    p = _clip_stage()
+    inet, vin, vout = _sweep(p)
+    with pytest.raises(MeasError):
+        fit.fit_clip(inet, vin, vout, _start(p), 1.2)
+
+
+# ---- reference output ----------------------------------------------------------------------------
+
+def test_reference_fit_recovers_the_replica_loop():
+    f = _freqs(per_decade=20, f0=1e3, f1=100e6)
+    z = fit.reference_impedance_model(f, 2.5e3, 110e-6, 21e-12, 0.5e-12)
+    rref, lref, cref, rms = fit.fit_reference(f, z, 0.5e-12)
+    assert rref == pytest.approx(2.5e3, rel=0.01)
+    assert lref == pytest.approx(110e-6, rel=0.01)
+    assert cref == pytest.approx(21e-12, rel=0.01)
+    assert rms < 1e-4
+    # the pole by hand: 1 / (2 pi 2.5 kOhm 21.5 pF) = 2.96 MHz, where |1/(1 + s r c)| is 1/sqrt(2)
+    assert abs(fit.reference_response([2.961e6], 2.5e3, 0.0, 21.5e-12)[0]) == pytest.approx(0.7071, rel=0.002)
+
+
+@pytest.mark.parametrize("case", ["nan", "no_capacitor", "length"])
+def test_garbled_reference_fails(case):
+    f = _freqs(per_decade=20, f0=1e3, f1=100e6)
+    z = fit.reference_impedance_model(f, 2.5e3, 110e-6, 21e-12, 0.5e-12)
+    if case == "nan":
+        z[10] = np.nan
+    elif case == "no_capacitor":
+        z = np.full(f.size, 2.5e3 + 0j)
+    else:
+        z = z[:-1]
+    with pytest.raises(MeasError):
+        fit.fit_reference(f, z, 0.5e-12)
+
+
+def test_common_noise_fit_recovers_the_source():
+    f = _freqs(per_decade=20, f0=1e3, f1=30e6)
+    density = fit.common_density(f, 25e-9, 1.5e6, 1.1) * np.abs(fit.reference_response(f, 2.5e3, 110e-6, 21.5e-12))
+    vcommon, corner, exponent, rms = fit.fit_common_noise(f, density, 2.5e3, 110e-6, 21.5e-12)
+    assert vcommon == pytest.approx(25e-9, rel=0.01)
+    assert corner == pytest.approx(1.5e6, rel=0.02)
+    assert exponent == pytest.approx(1.1, rel=0.01)
+    with pytest.raises(MeasError):
+        fit.fit_common_noise(f, -density * 0, 2.5e3, 110e-6, 21.5e-12)
+
+
+def test_common_noise_cancels_in_out_minus_ref_at_low_frequency():
+    p = dict(STAGE, rref=2.5e3, lref=110e-6, cref=21e-12)
+    low, high = fit.common_leftover([1e3, 10e6], p, 2e-12, 0.5e-12)
+    # at 1 kHz out and ref carry the same volt, so little is left against the 12 kOhm stage
+    assert low < 1e-3 / 12e3
+    assert high > 10 * low
+
+
+# ---- comparator ----------------------------------------------------------------------------------
+
+def _comparator_raw(path, decisions):
+    levels = fit._comparator_levels()
+    t = np.linspace(0, fit.CMP_FIRST + len(levels) * fit.CMP_PERIOD, 20001)
+    strobe = np.clip(np.floor((t - fit.CMP_FIRST) / fit.CMP_PERIOD), 0, len(levels) - 1).astype(int)
+    cmp = 1.2 * np.array(decisions, float)[strobe]
+    write_raw(path, "Transient Analysis", ["time", "v(cmp)"], ["time", "voltage"], [t, cmp])
+
+
+def test_comparator_offset_from_the_turning_strobe(tmp_path):
+    levels = fit._comparator_levels()
+    turn = int(np.argmin(np.abs(levels - 1e-3)))
+    path = tmp_path / "comparator.raw"
+    _comparator_raw(path, [int(k >= turn) for k in range(len(levels))])
+    assert fit.comparator_offset(str(path)) == pytest.approx(0.5 * (levels[turn - 1] + levels[turn]))
+    assert 0.5e-3 < fit.comparator_offset(str(path)) < 1e-3
+
+
+@pytest.mark.parametrize("pattern", ["never", "twice", "falling"])
+def test_comparator_that_does_not_turn_once_fails(tmp_path, pattern):
+    n = len(fit._comparator_levels())
+    decisions = {"never": [0] * n,
+                 "twice": [int(k in (3, 4) or k > 8) for k in range(n)],
+                 "falling": [int(k < 6) for k in range(n)]}[pattern]
+    path = tmp_path / "comparator.raw"
+    _comparator_raw(path, decisions)
+    with pytest.raises(MeasError):
+        fit.comparator_offset(str(path))
