@@ -604,7 +604,8 @@ def fit_common_noise(f, density, rref, lref, ctot):
         return np.log(common_density(f, math.exp(x[0]), math.exp(x[1]), x[2]) / source)
 
     start = [math.log(source[-1]), math.log(f[len(f) // 2]), 1.0]
-    bounds = ([math.log(source.min()) - 5, math.log(f[0]) - 5, 0.3], [math.log(source.max()) + 5, math.log(f[-1]) + 5, 2.5])
+    bounds = ([math.log(source.min()) - 5, math.log(f[0]) - 5, 0.3],
+              [math.log(source.max()) + 5, math.log(f[-1]) + 5, 2.5])
     result = least_squares(error, start, method="trf", bounds=bounds, xtol=1e-12, ftol=1e-12)
     if not result.success:
         raise MeasError(f"common noise fit did not converge: {result.message}")
@@ -863,7 +864,8 @@ def comparator_offset(path):
         decisions.append(int(np.interp(when, t, tr["v(cmp)"].real) > 0.5 * vdd))
     turns = [k for k in range(1, len(levels)) if decisions[k] != decisions[k - 1]]
     if vdd < 0.5 or len(turns) != 1 or decisions[0] != 0:
-        raise MeasError(f"comparator: decisions {''.join(map(str, decisions))} do not turn once from low to high")
+        pattern = "".join(map(str, decisions))
+        raise MeasError(f"comparator: decisions {pattern} do not turn once from low to high")
     k = turns[0]
     return float(0.5 * (levels[k - 1] + levels[k]))
 

@@ -190,8 +190,8 @@ module poplar_model(vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp
         // 1 MOhm so that it does not load node common.
         I(common, vss) <+ V(common, vss);
         I(common, vss) <+ white_noise(vcommon * vcommon, "common");
-        I(common, vss) <+ flicker_noise(vcommon * vcommon * pow(common_corner, common_exponent), common_exponent,
-                                               "common_flicker");
+        I(common, vss) <+ flicker_noise(vcommon * vcommon * pow(common_corner, common_exponent),
+                                        common_exponent, "common_flicker");
         I(common, copy_mid) <+ V(common, copy_mid) / 1e6;
         V(copy_mid, copy) <+ 1e6 / rref * lref * ddt(I(copy_mid, copy));
         I(copy, vss) <+ ddt(rref * cref / 1e6 * V(copy, vss));

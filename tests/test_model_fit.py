@@ -644,3 +644,74 @@ def test_comparator_that_does_not_turn_once_fails(tmp_path, pattern):
     _comparator_raw(path, decisions)
     with pytest.raises(MeasError):
         fit.comparator_offset(str(path))
+
+
+def test_verilog_a_model_levels_and_reference(tmp_path):
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    osdi = tmp_path / "poplar.osdi"
+    subprocess.run(["openvaf", os.path.join(ROOT, "model", "poplar.va"), "-o", str(osdi)],
+                   check=True, capture_output=True)
+    levels = {"gmb_mid": 0.6e-3, "gmb_top": 0.55e-3, "ro_mid": 40e3, "ro_top": 70e3, "rf_mid": 14.3e3,
+              "rf_top": 14.1e3, "well_mid": 0.02, "well_top": 0.06, "fall_mid": 0.12, "fall_top": 0.36,
+              "span_mid": 0.14, "span_top": 0.42}
+    p = dict(STAGE, vf=0.2, vrep=0.21, ioffset=0.0, ibranch=290e-6, vknee=0.05, **CLAMP, inoise=3e-12,
+             icorner=100e3, enoise=12e-9, ipedestal=0.0, ilsb=100e-9, rref=2.5e3, lref=110e-6, cref=21e-12,
+             vcommon=25e-9, common_corner=1.5e6, common_exponent=1.1, isupply=200e-6, **levels)
+    card = fit.model_card(p).replace(fit.MODEL_NAME, "known")
+    deck = f"""model known answer with levels
+.control
+pre_osdi {osdi}
+.endc
+vdd vdd 0 1.2
+ipd vdd in dc 0 ac 0
+iref ref 0 dc 0 ac 1
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
+vclk clk 0 0
+ven en 0 0
+nm vdd 0 in out ref clk en b0 b1 b2 b3 b4 b5 cmp known
+{card}
+clr ref 0 0.5p
+.control
+op
+let idd = -i(vdd)
+echo "fit: idd = $&idd"
+foreach light 5u 15u 31u
+  alter ipd dc = $light
+  op
+  let vout = v(out)
+  echo "fit: out_$light = $&vout"
+end
+alter ipd dc = 0
+ac lin 3 10k 3meg
+let z0 = mag(v(ref)[0])
+let z2 = mag(v(ref)[2])
+echo "fit: zref_10k = $&z0"
+echo "fit: zref_3m = $&z2"
+noise v(ref) ipd lin 2 100k 1meg
+setplot previous
+let n0 = onoise_spectrum[0] * 1e9
+let n1 = onoise_spectrum[1] * 1e9
+echo "fit: nref_100k = $&n0"
+echo "fit: nref_1m = $&n1"
+.endc
+.end
+"""
+    log = fit.run_ngspice(str(tmp_path), "known_levels", deck)
+    got = fit.echoed(log, ["idd", "out_5u", "out_15u", "out_31u", "zref_10k", "zref_3m", "nref_100k", "nref_1m"])
+    # at no light the stack carries ibranch: the supply gives it and isupply
+    assert got["idd"] == pytest.approx(290e-6 + 200e-6, rel=0.01)
+    for light in (5e-6, 15e-6, 31e-6):
+        assert got[f"out_{light * 1e6:g}u"] == pytest.approx(fit.out_level(light, p, 1.2), abs=0.5e-3), light
+    for f, name in ((10e3, "zref_10k"), (3e6, "zref_3m")):
+        want = abs(fit.reference_impedance_model([f], 2.5e3, 110e-6, 21e-12, 0.5e-12)[0])
+        assert got[name] == pytest.approx(want, rel=0.01), name
+    for f, name in ((100e3, "nref_100k"), (1e6, "nref_1m")):
+        want = fit.common_density([f], 25e-9, 1.5e6, 1.1)[0] * abs(
+            fit.reference_response([f], 2.5e3, 110e-6, 21.5e-12)[0]) * 1e9
+        assert got[name] == pytest.approx(want, rel=0.02), name
