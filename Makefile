@@ -71,7 +71,7 @@ $(MODEL_OSDI): model/poplar.va
 	openvaf model/poplar.va -o $@
 
 # records outside CI
-.PHONY: crossings powerup linearity calibration schematic plots
+.PHONY: crossings powerup linearity settling calibration schematic plots
 
 # Each block's shortest bench at the crossings: slow and hot, fast and cold, fast at 1.0 V, and
 # passives against transistors.
@@ -85,6 +85,10 @@ powerup: setup
 # The DAC at every code, at the three corners.
 linearity: setup
 	$(PYTHON) design/record.py linearity --out doc/linearity.md
+
+# The calibration followed for 60 us after done, at the three corners.
+settling: setup
+	$(PYTHON) design/record.py settling --out doc/settling.md
 
 # The search against the model over a fine sweep of dark current.
 calibration: setup

@@ -25,5 +25,10 @@ meas ac zt100k find zt at=100k
 let ztdb = 20*log10(zt100k)
 echo "zt_dbohm = $&ztdb"
 write tia_ac.raw v(out)
+* again at full scale: 30 uA of light on the dark current, the DAC still at the dark code
+alter ipd dc = 33u
+op
+ac dec 40 1k 1g
+write tia_ac_fs.raw v(out)
 .endc
 .end

@@ -15,5 +15,9 @@ noise v(out,ref) ipd dec 20 1k 30meg 1
 * the spectral plot is the one before the integrated plot that .noise leaves current
 setplot previous
 write noise.raw all
+* out alone, as a user who reads it against a fixed level would see it
+noise v(out) ipd dec 20 1k 30meg
+setplot previous
+write noise_out.raw inoise_spectrum
 .endc
 .end

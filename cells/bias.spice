@@ -177,16 +177,25 @@ xmcg  vcg   vcg   spc   vdd  sg13_lv_pmos w=16u l=1u ng=8
 xmn5  nb5   ibias vss   vss  sg13_lv_nmos w=8u l=2u ng=1
 xmc5  vcg   vbnc  nb5   vss  sg13_lv_nmos w=8u l=0.5u ng=1
 
-* dac reference line, a copy of the pedestal reference at 5 uA
-xmpq1 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpq2 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpq3 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpq4 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpq5 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpq6 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpq7 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpq8 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
-xmpqc vbp_dr vcg pdq  vdd  sg13_lv_pmos w=16u l=1u ng=8
-xmn6  nb6   ibias vss   vss  sg13_lv_nmos w=8u l=2u ng=1
-xmc6  vbp_dr vbnc nb6  vss  sg13_lv_nmos w=8u l=0.5u ng=1
+* dac reference line, 16 copies of the pedestal unit at 10 uA
+* Its sink is long (8 um), as its noise reaches `in` multiplied by the code's share of the DAC.
+xmpq1  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq2  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq3  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq4  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq5  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq6  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq7  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq8  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq9  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq10 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq11 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq12 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq13 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq14 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq15 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpq16 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
+xmpqc vbp_dr vcg pdq  vdd  sg13_lv_pmos w=32u l=1u ng=16
+xmn6  nb6   ibias vss   vss  sg13_lv_nmos w=40u l=8u ng=5
+xmc6  vbp_dr vbnc nb6  vss  sg13_lv_nmos w=16u l=0.5u ng=2
 .ends bias

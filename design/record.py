@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs a plan of benches outside CI and writes its record (make crossings, powerup, linearity, calibration, schematic)."""
+"""Runs a plan of benches outside CI and writes its record (make crossings, powerup, linearity, settling, calibration, schematic)."""
 import argparse
 import concurrent.futures
 import datetime
@@ -15,6 +15,7 @@ PLANS = {
     "powerup": [("powerup", corner, f"tramp={ramp}") for corner in ["typ", "slow", "fast"]
                 for ramp in ["1u", "100u"]],
     "linearity": [("dac_sweep", corner, None) for corner in ["typ", "slow", "fast"]],
+    "settling": [("settling", corner, None) for corner in ["typ", "slow", "fast"]],
     "calibration": [("model", "typ", f"search_start={start}u search_step=40n search_cases=64")
                     for start in ["-3", "-0.44", "2.12", "4.68", "7.24", "9.8"]],
     "schematic": [(bench, corner, None) for corner in ["typ", "slow", "fast"]
@@ -27,6 +28,7 @@ TITLES = {
     "crossings": "Crossings",
     "powerup": "Power-up",
     "linearity": "DAC linearity",
+    "settling": "Settling after calibration",
     "calibration": "Calibration against the model",
     "schematic": "The core as a schematic",
 }
@@ -46,6 +48,11 @@ ABOUT = {
                  "extracted figures of the CI run, for the datasheet.",
     "linearity": "The DAC and its pedestal with the bias cell, `in` held at the well level, at each of the "
                  "64 codes (schematic). DNL and INL are in LSB, against the line through the end points.",
+    "settling": "The chain without its pulse, followed for 60 us after done (five time constants of the "
+                "slowest line the search depends on), on the extracted core: out - ref from 0.25 us to 55 us "
+                "after done, beside the operating point at the code found that the chain's settled rows read "
+                "(tail_to_op_mv is their difference at the run's end), and how far the DAC's and the "
+                "pedestal's lines, the load line and the gate line move after done.",
     "powerup": "The supply, ibias and the 3 uA dark current ramp up from zero in 1 us or 100 us; rst_n "
                "rises 10 us after the supply reaches 90 %, the earliest rise that the datasheet allows, and "
                "the 10 MHz clock starts 0.5 us before it. The search then runs on the extracted core.",

@@ -50,6 +50,9 @@ def main():
         emit(name, spot_noise(f, density, f0) * 1e12)
     emit("in_band_pa", band_max(f, density, *BAND) * 1e12)
     emit("in_rms_na", integrated_noise(f, density, *RMS_BAND) * 1e9)
+    alone = find_plot(read_raw(os.path.join(run_dir(), "noise_out.raw")), "Noise Spectral")
+    for name, f0 in (("out_100k_pa", 100e3), ("out_1m_pa", F0)):
+        emit(name, spot_noise(alone.scale.real, alone["inoise_spectrum"].real, f0) * 1e12)
     for label, f0, count in (("", F0, 5), ("100k_", BAND[0], 3)):
         ranked = sorted(contributions(plot, f0)[1].items(), key=lambda kv: (-kv[1], kv[0]))[:count]
         for k, (dev, v) in enumerate(ranked, 1):

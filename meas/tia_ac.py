@@ -1,4 +1,4 @@
-"""tia_ac post: the -3 dB bandwidth of out/i_pd, referred to its 100 kHz value."""
+"""tia_ac post: the -3 dB bandwidth of out/i_pd, referred to its 100 kHz value, at rest and at full scale."""
 import os
 import sys
 
@@ -10,6 +10,8 @@ def main():
     ac = find_plot(read_raw(os.path.join(run_dir(), "tia_ac.raw")), "AC")
     f = ac.scale.real
     emit("bw_mhz", bandwidth(f, ac["v(out)"], 100e3) / 1e6)
+    full = find_plot(read_raw(os.path.join(run_dir(), "tia_ac_fs.raw")), "AC")
+    emit("bw_fs_mhz", bandwidth(full.scale.real, full["v(out)"], 100e3) / 1e6)
 
 
 if __name__ == "__main__":
