@@ -11,7 +11,7 @@ from scipy.optimize import brentq, least_squares, nnls
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "meas"))
-from poplar_meas import MeasError, bandwidth, emit, find_plot, read_raw, spot_noise, value_at  # noqa: E402
+from poplar_meas import MeasError, bandwidth, emit, find_plot, read_raw, spot_noise, value_at, worst  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "poplar.osdi")
 SOURCE = os.path.join(ROOT, "model", "poplar.va")
@@ -25,6 +25,8 @@ CPD_FIT = (1e-12, 2e-12)
 CPD_LOW, CPD_HIGH = 0.5e-12, 3e-12
 CPDS = (CPD_LOW, 1e-12, CPD_MAIN, CPD_HIGH)
 F_REF = 100e3
+# the stage is fitted from a decade below the slow pair
+F_FIT = 10e3
 F_NOISE = 1e6
 NOISE_CHECKS = (100e3, 10e6)
 # noise points this close to a check frequency (in decades) are left out of the fit
@@ -47,9 +49,11 @@ SEARCH_PERIOD = 2.5e-6
 SEARCH_DEFAULTS = {"search_start": "-4u", "search_step": "2u", "search_cases": "9"}
 CODES = 64
 
-STAGE = ("gmb", "ro", "rf", "cf", "cin", "co", "tau")
-STAGE_LOWER = (1e-6, 100.0, 1e3, 1e-16, 1e-15, 1e-15, 1e-13)
-STAGE_UPPER = (1.0, 1e8, 1e6, 1e-10, 1e-9, 1e-9, 1e-6)
+STAGE = ("gmb", "ro", "rf", "cf", "cin", "co", "tau", "gslow", "tslow")
+STAGE_LOWER = (1e-6, 100.0, 1e3, 1e-16, 1e-15, 1e-15, 1e-13, 1e-10, 1e-8)
+STAGE_UPPER = (1.0, 1e8, 1e6, 1e-10, 1e-9, 1e-9, 1e-6, 1e-3, 1e-4)
+# held at their values at rest when the stage is fitted again with light
+HELD_AT_LEVELS = ("tau", "gslow", "tslow")
 # values that follow the light, and the level each follows: the wells, out's fall, in - out
 LEVEL_STAGE = {"gmb": "well", "ro": "fall", "cin": "well", "co": "fall", "cf": "span", "rf": "span"}
 CLIP = ("ibranch", "vknee", "vclamp", "gclamp", "clamp_width")
@@ -65,6 +69,9 @@ RANGES = {
     "co": (0.01e-12, 5e-12),
     # the node between MA and MB: a few mS of MB into a few pF
     "tau": (1e-12, 2e-9),
+    # the bias lines' kick from out: a few uS, recovering over a few hundred ns
+    "gslow": (0.1e-6, 20e-6),
+    "tslow": (50e-9, 5e-6),
     "vf": (0.1, 0.35),
     "vrep": (0.1, 0.35),
     "ioffset": (-2e-6, 2e-6),
@@ -112,14 +119,15 @@ def _nodes(f, p, cpd, cload):
     g = p["gmb"] / (1 + s * p["tau"])
     y_in = s * (p["cin"] + cpd)
     y_f = 1 / p["rf"] + s * p["cf"]
-    y_out = 1 / p["ro"] + s * (p["co"] + cload)
+    y_out = 1 / p["ro"] + s * (p["co"] + cload) + p["gslow"] * s * p["tslow"] / (1 + s * p["tslow"])
     det = y_in * y_out + y_in * y_f + y_out * y_f + g * y_f
     return g, y_in, y_f, y_out, det
 
 
 def two_node(f, p, cpd, cload):
     """out per photocurrent into `in` of the two-node stage: gmb (lagging by tau) from in to out,
-    ro and co at out, cin plus the photodiode at in, rf and cf between them."""
+    ro and co at out, cin plus the photodiode at in, rf and cf between them, and the slow pair at
+    out (gslow in series with tslow / gslow of capacitance)."""
     g, y_in, y_f, y_out, det = _nodes(f, p, cpd, cload)
     return -(g - y_f) / det
 
@@ -138,10 +146,12 @@ def transimpedance(p):
     return p["rf"] - input_resistance(p)
 
 
-def fit_two_node(responses, cload, rf_start, f_low=F_REF, over_bw=BAND_OVER_BW, fixed=None, start=None):
+def fit_two_node(responses, cload, rf_start, f_low=F_FIT, over_bw=BAND_OVER_BW, fixed=None, start=None,
+                 ceiling=None):
     """(stage parameters, rms relative error) of the two-node stage that fits every
     {cpd: (f, h)} response at once, each from f_low to over_bw times its own bandwidth. Values
-    in fixed are held; start, where given, is the one starting point of the others."""
+    in fixed are held; start, where given, is the one starting point of the others; ceiling
+    lowers the upper bounds of the values it names."""
     if not responses:
         raise MeasError("two-node fit: no response")
     fixed = dict(fixed or {})
@@ -158,7 +168,7 @@ def fit_two_node(responses, cload, rf_start, f_low=F_REF, over_bw=BAND_OVER_BW, 
         _rising("two-node fit", f)
         if np.any(np.abs(h) == 0):
             raise MeasError("two-node fit: the response is zero at some frequency")
-        keep = (f >= f_low) & (f <= over_bw * bandwidth(f, h, f_low))
+        keep = (f >= f_low) & (f <= over_bw * bandwidth(f, h, F_REF))
         if np.count_nonzero(keep) < 10:
             raise MeasError(f"two-node fit: under 10 points in the band at {cpd * 1e12:g} pF")
         bands.append((cpd, f[keep], h[keep]))
@@ -174,12 +184,14 @@ def fit_two_node(responses, cload, rf_start, f_low=F_REF, over_bw=BAND_OVER_BW, 
     # several starts, since gmb and ro trade against each other; bounded to physical values, so
     # that a stage far from the design still gives a finite fit
     index = [STAGE.index(k) for k in free]
-    bounds = (np.log(STAGE_LOWER)[index], np.log(STAGE_UPPER)[index])
+    upper = dict(zip(STAGE, STAGE_UPPER), **(ceiling or {}))
+    bounds = (np.log(STAGE_LOWER)[index], np.log([upper[k] for k in free]))
     if start is None:
         starts = []
         for gmb in (0.5e-3, 1e-3, 2e-3):
             for ro in (5e3, 20e3):
-                guess = dict(gmb=gmb, ro=ro, rf=rf_start, cf=0.2e-12, cin=2e-12, co=0.5e-12, tau=0.3e-9)
+                guess = dict(gmb=gmb, ro=ro, rf=rf_start, cf=0.2e-12, cin=2e-12, co=0.5e-12, tau=0.3e-9,
+                             gslow=3e-6, tslow=0.3e-6)
                 starts.append([guess[k] for k in free])
     else:
         starts = [[start[k] for k in free]]
@@ -406,7 +418,16 @@ def dc_levels(inet, p, vdd):
     def balance(v):
         return load_current(v, p, rest) - stack_current(level_in(v) - rest, p) - inet
 
-    out = brentq(balance, -1.0, vdd + 2.0, xtol=1e-9)
+    # Far above vdd the load's line outgrows any current, so the bracket is widened until it holds
+    # one. The fits pass through such levels on their way to the sweep's.
+    low, high = -1.0, vdd + 2.0
+    while balance(high) <= 0:
+        high *= 2
+        if high > 1e3:
+            raise MeasError(f"levels: the load sinks no {inet * 1e6:.3g} uA at any level of out")
+    if balance(low) >= 0:
+        raise MeasError(f"levels: the load sinks {inet * 1e6:.3g} uA below vss")
+    out = brentq(balance, low, high, xtol=1e-9)
     return level_in(out), out
 
 
@@ -436,21 +457,28 @@ def fit_clip(inet, vin, vout, p, vdd):
         return levels(x)[1][:, 1] - vout
 
     # The load must sink more than its output conductance does at vss. The upper bounds on ibranch
-    # and vknee keep the floor's slope at rest under 3 % of 1/ro, so the load's line stays rising.
+    # and vknee (rest / 10, where the floor's slope is 4.5e-4 ibranch / rest) keep the floor's slope
+    # at rest under 3 % of 1/ro, so the load's line stays rising.
     least = 1.05 * _ramp(p, "ro", "fall", rest, conductance=True)
-    most = 10.5 * rest / p["ro"]
+    most = 60 * rest / p["ro"]
     if least >= most:
         raise MeasError("clip fit: the load's line falls below zero before vss")
     lower = [least, 5e-3, p["vf"] + 0.1, 1e-6, 5e-3]
-    upper = [most, rest / 8, vdd + 0.5, 0.1, 0.1]
-    # the clamp's level starts 50 mV above the sweep's lowest out
+    upper = [most, rest / 10, vdd + 0.5, 0.1, 0.1]
+    # The clamp's level starts 50 mV above the sweep's lowest out. ibranch and the clamp's level
+    # trade against each other, and from a high ibranch the fit can settle on one far above the
+    # stack's own current, so it starts from two.
     depth = float(np.clip(vdd - np.min(vout) - 0.05, 1.01 * lower[2], upper[2] / 1.01))
-    start = [float(np.clip(250e-6, 2 * least, 0.5 * most)), min(0.05, rest / 10), depth, 1e-3, 0.03]
-    result = least_squares(error, np.log(start), method="trf", bounds=(np.log(lower), np.log(upper)),
-                           xtol=1e-10)
-    if not result.success:
-        raise MeasError(f"clip fit did not converge: {result.message}")
-    q, got = levels(result.x)
+    best = None
+    for branch in (100e-6, 250e-6):
+        start = [float(np.clip(branch, 2 * least, 0.5 * most)), min(0.04, rest / 12), depth, 1e-3, 0.03]
+        result = least_squares(error, np.log(start), method="trf", bounds=(np.log(lower), np.log(upper)),
+                               xtol=1e-10)
+        if not result.success:
+            raise MeasError(f"clip fit did not converge: {result.message}")
+        if best is None or result.cost < best.cost:
+            best = result
+    q, got = levels(best.x)
     clip = {k: float(q[k]) for k in CLIP}
 
     # the clamp must leave the small signal at rest alone
@@ -1071,17 +1099,20 @@ def main():
                                        [top[f"out_in_{c}"] for c in DC_CODES])
     stage, fit_rms = fit_two_node({cpd: transistors.ac[cpd] for cpd in CPD_FIT}, LOAD, rf_dc)
 
-    # stage at mid and top light, tau held
+    # stage at mid and top light, tau and the slow pair held
     current, vin, vout = transistors.sweep
     knots = level_knots(current, vin, vout, DARK, vdd - vf_dc)
-    held = {"tau": stage["tau"]}
+    held = {k: stage[k] for k in HELD_AT_LEVELS}
     at_level = []
     for light in LEVELS:
         responses = {cpd: ac_response(os.path.join(folder, f"tr_level_{light * 1e6:g}u_{_pf(cpd)}.raw"))
                      for cpd in CPD_FIT}
-        at_level.append(fit_two_node(responses, LOAD, stage["rf"], fixed=held, start=stage))
+        # With light the loop gain rises until ro no longer shows in the response, so ro stops at
+        # the top of its range rather than drifting off to the bound.
+        at_level.append(fit_two_node(responses, LOAD, stage["rf"], fixed=held, start=stage,
+                                     ceiling={"ro": RANGES["ro"][1]}))
     (mid, mid_rms), (full, full_rms) = at_level
-    level_rms = max(mid_rms, full_rms)
+    level_rms = worst({"mid": mid_rms, "top": full_rms})[1]
 
     params = dict(stage)
     params.update(level_params(stage, mid, full, knots))
@@ -1174,8 +1205,8 @@ def main():
     emit("idd_transistor_ua", top["idd_dark"] * 1e6)
     emit("idd_full_ua", model.idd_full * 1e6)
     emit("idd_full_transistor_ua", transistors.idd_full * 1e6)
-    emit("idd_error_pct", max(_error_pct(model_levels["idd_dark"], top["idd_dark"]),
-                              _error_pct(model.idd_full, transistors.idd_full)))
+    emit("idd_error_pct", worst({"dark": _error_pct(model_levels["idd_dark"], top["idd_dark"]),
+                                 "full": _error_pct(model.idd_full, transistors.idd_full)})[1])
     emit("ref_bw_mhz", model.ref_bw / 1e6)
     emit("ref_bw_transistor_mhz", transistors.ref_bw / 1e6)
     emit("ref_noise_1m_nv", model.ref_spot * 1e9)
@@ -1204,6 +1235,8 @@ def main():
     emit("co_pf", stage["co"] * 1e12)
     emit("co_top_pf", full["co"] * 1e12)
     emit("tau_ns", stage["tau"] * 1e9)
+    emit("gslow_us", stage["gslow"] * 1e6)
+    emit("tslow_ns", stage["tslow"] * 1e9)
     emit("zt_kohm", transimpedance(stage) / 1e3)
     emit("rin_ohm", input_resistance(stage))
     emit("inoise_pa", inoise * 1e12)

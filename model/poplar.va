@@ -8,7 +8,7 @@
 module poplar_model(vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp);
     inout vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp;
     electrical vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp;
-    electrical well, common, copy_mid, copy, ref_mid;
+    electrical well, lag, common, copy_mid, copy, ref_mid;
 
     // stage: body transconductance from in to out, lagging by tau, and the output's own resistance
     parameter real gmb = 1e-3 from (0:inf);
@@ -16,6 +16,11 @@ module poplar_model(vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp
     parameter real ro = 10e3 from (0:inf);
     parameter real ibranch = 250e-6 from (0:inf);
     parameter real vknee = 0.08 from (0:inf);
+
+    // slow pair: the bias lines, kicked through the overlaps at out, recover over tslow. Until
+    // then out sees gslow more conductance than at DC
+    parameter real gslow = 0.0 from [0:inf);
+    parameter real tslow = 0.4e-6 from (0:inf);
 
     // overload clamp: from in to out once out falls vclamp below vdd
     parameter real vclamp = 0.85 from (0:inf);
@@ -162,6 +167,11 @@ module poplar_model(vdd, vss, in, out, ref, clk, en, b0, b1, b2, b3, b4, b5, cmp
         I(vdd, out) <+ stack;
         I(out, vss) <+ load;
         I(out, vss) <+ ddt(-ramp_area(fall, fall_mid, fall_top, co, co_mid, co_top));
+
+        // slow pair
+        I(lag) <+ V(lag) - V(out, vss);
+        I(lag) <+ ddt(tslow * V(lag));
+        I(out, vss) <+ gslow * (V(out, vss) - V(lag));
 
         // overload clamp
         clamp = gclamp * clamp_width * softplus((supply - vclamp - V(out, vss)) / clamp_width);

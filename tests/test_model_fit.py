@@ -23,7 +23,7 @@ def _freqs(per_decade=40, f0=1e3, f1=1e9):
 
 
 STAGE = {"gmb": 0.9e-3, "ro": 12e3, "rf": 14.4e3, "cf": 0.16e-12, "cin": 1.6e-12, "co": 0.6e-12,
-         "tau": 0.3e-9}
+         "tau": 0.3e-9, "gslow": 3.5e-6, "tslow": 0.4e-6}
 
 
 def _responses(p, cpds, f=None):
@@ -31,7 +31,7 @@ def _responses(p, cpds, f=None):
     return {cpd: (f, fit.two_node(f, p, cpd, 0.5e-12)) for cpd in cpds}
 
 
-# ---- two-node stage ------------------------------------------------------------------------------
+# two-node stage
 
 def test_two_node_dc_by_hand():
     p = dict(STAGE, gmb=1e-3, ro=10e3, rf=14e3)
@@ -41,6 +41,19 @@ def test_two_node_dc_by_hand():
     h = fit.two_node([1.0], p, 2e-12, 0.5e-12)[0]
     assert h.real == pytest.approx(-11818.18, rel=1e-5)
     assert fit.two_node_in([1.0], p, 2e-12, 0.5e-12)[0].real == pytest.approx(2181.82, rel=1e-5)
+
+
+def test_slow_pair_by_hand():
+    # no capacitance but the slow pair's: at DC zt is rf - rin; far above 1 / (2 pi tslow) ro is
+    # shunted by 1 / gslow = 40 kOhm, so rin = (14 + 8) / (1 + 8) kOhm
+    p = dict(STAGE, gmb=1e-3, ro=10e3, rf=14e3, cf=1e-21, cin=1e-21, co=1e-21, tau=0.0, gslow=25e-6,
+             tslow=0.4e-6)
+    far = 1000 / (2 * math.pi * p["tslow"])
+    low, high = fit.two_node([0.01, far], p, 0.0, 0.0)
+    assert low.real == pytest.approx(-11818.18, rel=1e-5)
+    assert high.real == pytest.approx(-11555.56, rel=1e-4)
+    corner = fit.two_node([1 / (2 * math.pi * p["tslow"])], p, 0.0, 0.0)[0]
+    assert 11555.56 < abs(corner) < 11818.18
 
 
 def test_two_node_fit_recovers_the_stage_and_other_photodiodes():
@@ -90,7 +103,7 @@ def test_truncated_ac_raw_fails(tmp_path):
         fit.ac_response(str(path))
 
 
-# ---- noise ---------------------------------------------------------------------------------------
+# noise
 
 def test_noise_gain_limits_by_hand():
     p = dict(STAGE, tau=0.0)
@@ -144,7 +157,7 @@ def test_garbled_noise_fails(case):
         fit.fit_noise(f, density, gain, skip=skip)
 
 
-# ---- levels and clipping -------------------------------------------------------------------------
+# levels and clipping
 
 def test_levels_from_lines():
     # rf 14.4 kOhm, ioffset -40 nA, vf 0.2 V where inet + ioffset = 0, rin 2.2 kOhm
@@ -234,6 +247,14 @@ def test_clip_fit_recovers_the_clamp():
     assert rms < 1e-4 and rms_in < 1e-3
 
 
+def test_clip_fit_recovers_a_small_branch_current():
+    p = _clip_stage(ibranch=120e-6, vknee=0.04, **CLAMP)
+    inet, vin, vout = _sweep(p)
+    clip, rms, rms_in = fit.fit_clip(inet, vin, vout, _start(p), 1.2)
+    assert clip["ibranch"] == pytest.approx(120e-6, rel=0.01)
+    assert rms < 1e-4
+
+
 def test_clip_fit_needs_the_floor():
     p = _clip_stage()
     inet, vin, vout = _sweep(p, top=20e-6)
@@ -253,7 +274,7 @@ def test_garbled_sweep_fails(case):
         fit.fit_clip(inet, vin, vout, _start(p), 1.2)
 
 
-# ---- step ----------------------------------------------------------------------------------------
+# step
 
 def test_step_overshoot_of_a_second_order_fall():
     zeta, wn = 0.6, 2 * math.pi * 20e6
@@ -283,7 +304,7 @@ def test_step_that_has_not_settled_fails():
         fit.step_figures(t, np.ones_like(t), vout, 1.2, 100e-9, 0.6e-6)
 
 
-# ---- DAC line ------------------------------------------------------------------------------------
+# DAC line
 
 def test_dac_line_gives_pedestal_and_lsb():
     codes = [0, 1, 2, 4, 8, 16, 32, 63]
@@ -314,7 +335,7 @@ def test_garbled_dac_data_fails(codes, isink):
         fit.fit_dac(codes, isink)
 
 
-# ---- search -------------------------------------------------------------------------------------
+# search
 
 def _search_params():
     # rf 14.2 kOhm gives zt = rf - (rf + ro) / 11 = 12 kOhm; (vrep - vf) / zt = 1 uA, so with
@@ -385,7 +406,7 @@ def test_bench_outside_signoff_fails(monkeypatch):
         fit.main()
 
 
-# ---- the Verilog-A model in ngspice --------------------------------------------------------------
+# the Verilog-A model in ngspice
 
 # the second set has the floor and the clamp at the ends of the fit's bounds
 @pytest.mark.parametrize("clip", [
@@ -479,7 +500,7 @@ echo "fit: in_32m = $&in_32m"
         assert got[name] == pytest.approx(want, rel=0.01), name
 
 
-# ---- levels of light -----------------------------------------------------------------------------
+# levels of light
 
 def test_ramp_area_by_hand():
     # value 1 up to 0, 0.5 at 0.1, 0.2 at 0.3, then held
@@ -506,6 +527,17 @@ def test_level_knots_from_a_sweep():
         fit.level_knots(current[:10], vin[:10], vout[:10], 3e-6, 1.0)
 
 
+def test_level_fit_stops_ro_at_its_ceiling():
+    # beyond 1 MOhm at a gmb of 0.6 mS ro hardly shows in the response: the fit holds it there
+    full = dict(STAGE, gmb=0.6e-3, ro=20e6, rf=14.3e3, cin=1.9e-12, co=0.33e-12, cf=0.15e-12)
+    responses = _responses(full, (1e-12, 2e-12))
+    held = {k: STAGE[k] for k in fit.HELD_AT_LEVELS}
+    got, rms = fit.fit_two_node(responses, 0.5e-12, 14e3, fixed=held, start=STAGE, ceiling={"ro": 1e6})
+    assert got["ro"] == pytest.approx(1e6, rel=1e-6)
+    assert got["gmb"] == pytest.approx(0.6e-3, rel=0.02)
+    assert rms < 2e-3
+
+
 def test_level_fit_recovers_the_stage_at_full_scale():
     full = dict(STAGE, gmb=0.6e-3, ro=70e3, rf=14.3e3, cin=1.9e-12, co=0.33e-12, cf=0.15e-12)
     responses = _responses(full, (1e-12, 2e-12))
@@ -515,7 +547,7 @@ def test_level_fit_recovers_the_stage_at_full_scale():
         assert got[name] == pytest.approx(full[name], rel=0.02), name
 
 
-# ---- fits judged ---------------------------------------------------------------------------------
+# fits judged
 
 def _row_limit(name):
     import tomllib
@@ -568,7 +600,7 @@ def test_fit_stops_on_no_convergence(monkeypatch):
         fit.fit_clip(inet, vin, vout, _start(p), 1.2)
 
 
-# ---- reference output ----------------------------------------------------------------------------
+# reference output
 
 def test_reference_fit_recovers_the_replica_loop():
     f = _freqs(per_decade=20, f0=1e3, f1=100e6)
@@ -615,7 +647,7 @@ def test_common_noise_cancels_in_out_minus_ref_at_low_frequency():
     assert high > 10 * low
 
 
-# ---- comparator ----------------------------------------------------------------------------------
+# comparator
 
 def _comparator_raw(path, decisions):
     levels = fit._comparator_levels()
@@ -715,3 +747,45 @@ echo "fit: nref_1m = $&n1"
         want = fit.common_density([f], 25e-9, 1.5e6, 1.1)[0] * abs(
             fit.reference_response([f], 2.5e3, 110e-6, 21.5e-12)[0]) * 1e9
         assert got[name] == pytest.approx(want, rel=0.02), name
+
+
+def test_verilog_a_slow_pair(tmp_path):
+    # a slow pair of 25 uS, so that zt falls by about 2 % above its corner
+    osdi = tmp_path / "poplar.osdi"
+    subprocess.run(["openvaf", os.path.join(ROOT, "model", "poplar.va"), "-o", str(osdi)],
+                   check=True, capture_output=True)
+    p = dict(STAGE, gslow=25e-6, vf=0.2, vrep=0.2, ioffset=0.0, ibranch=290e-6, vknee=0.05, **CLAMP,
+             inoise=0.0, ipedestal=0.0, ilsb=100e-9)
+    card = fit.model_card(p).replace(fit.MODEL_NAME, "known")
+    deck = f"""model known answer of the slow pair
+.control
+pre_osdi {osdi}
+.endc
+vdd vdd 0 1.2
+ipd vdd in dc 0 ac 1
+cpd in vdd 2p
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
+vclk clk 0 0
+ven en 0 0
+nm vdd 0 in out ref clk en b0 b1 b2 b3 b4 b5 cmp known
+{card}
+cl out 0 0.5p
+.control
+ac lin 3 1k 4meg
+let z_low = mag(v(out)[0])
+let z_high = mag(v(out)[2])
+echo "fit: z_low = $&z_low"
+echo "fit: z_high = $&z_high"
+.endc
+.end
+"""
+    got = fit.echoed(fit.run_ngspice(str(tmp_path), "slow_pair", deck), ["z_low", "z_high"])
+    for f, name in ((1e3, "z_low"), (4e6, "z_high")):
+        assert got[name] == pytest.approx(abs(fit.two_node([f], p, 2e-12, 0.5e-12)[0]), rel=1e-3), name
+    without = abs(fit.two_node([4e6], dict(p, gslow=1e-12), 2e-12, 0.5e-12)[0])
+    assert abs(got["z_high"] / without - 1) > 0.01
