@@ -6,14 +6,14 @@ dac: net current sunk from the input at codes 0, 1, 32 and 63
 vdd vdd 0 {vdd}
 
 * The DAC
-xdac vdd 0 in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped dac
+xdac vdd 0 in b0 b1 b2 b3 b4 b5 0 vbn_dac vbp_ped dac
 
 * The TIA's input: held at the well level that the bias cell sets for the core (its
 * internal node wl, vdd - Vf), by a buffer; -i(vin) is the current sunk from `in`.
 ein  ins 0 xbias.wl 0 1
 vin  in ins 0
 
-* Bits: code = sum of c<k> 2^k, each 0 or vdd through 1 kOhm
+* Bits: code = sum of c<k> 2^k, each 0 or vdd through 1 kOhm; en low, as after done
 vb0 s0 0 {c0*vdd}
 rb0 s0 b0 1k
 vb1 s1 0 {c1*vdd}

@@ -4,7 +4,7 @@ dac_sweep: net current sunk from the input at every code
 vdd vdd 0 {vdd}
 
 * The DAC
-xdac vdd 0 in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped dac
+xdac vdd 0 in b0 b1 b2 b3 b4 b5 0 vbn_dac vbp_ped dac
 
 * The TIA's input: held at the well level that the bias cell sets for the core (its
 * internal node wl, vdd - Vf), by a buffer; -i(vin) is the current sunk from `in`.

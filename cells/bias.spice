@@ -178,7 +178,7 @@ xmn5  nb5   ibias vss   vss  sg13_lv_nmos w=8u l=2u ng=1
 xmc5  vcg   vbnc  nb5   vss  sg13_lv_nmos w=8u l=0.5u ng=1
 
 * dac reference line, 16 copies of the pedestal unit at 10 uA
-* Its sink is long (8 um), as its noise reaches `in` multiplied by the code's share of the DAC.
+* Its sink is a copy of the reference mirror's, so the DAC's LSB keeps its ratio to ibias.
 xmpq1  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
 xmpq2  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
 xmpq3  pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
@@ -196,6 +196,6 @@ xmpq14 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
 xmpq15 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
 xmpq16 pdq   vbp_dr  vdd vdd  sg13_lv_pmos w=5u l=16u
 xmpqc vbp_dr vcg pdq  vdd  sg13_lv_pmos w=32u l=1u ng=16
-xmn6  nb6   ibias vss   vss  sg13_lv_nmos w=40u l=8u ng=5
+xmn6  nb6   ibias vss   vss  sg13_lv_nmos w=16u l=2u ng=2
 xmc6  vbp_dr vbnc nb6  vss  sg13_lv_nmos w=16u l=0.5u ng=2
 .ends bias

@@ -4,7 +4,7 @@
 * The bias cell feeds vbn_dac from 128 diode-connected copies of the unit sink and vbp_ped from a
 * pedestal unit whose drain is held at the level of `in`. Nothing here draws DC from either line.
 
-.subckt dac vdd vss in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped
+.subckt dac vdd vss in b0 b1 b2 b3 b4 b5 en vbn_dac vbp_ped
 
 * bit complements
 xi0p nb0 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -19,6 +19,8 @@ xi4p nb4 b4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xi4n nb4 b4 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xi5p nb5 b5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xi5n nb5 b5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xiep nen en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xien nen en vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * steering switches, on to the cascode's source, off to vdd
 * The units never switch off. An on switch is in triode, so the units' drains sit at the
@@ -35,6 +37,10 @@ xs4 sc  b4  t4 vss sg13_lv_nmos w=1.2u l=0.13u
 xd4 vdd nb4 t4 vss sg13_lv_nmos w=1.2u l=0.13u
 xs5 sc  b5  t5 vss sg13_lv_nmos w=2.4u l=0.13u
 xd5 vdd nb5 t5 vss sg13_lv_nmos w=2.4u l=0.13u
+* half a unit, dumped while en is high: the search finds the code below the null and the half
+* unit that joins at done centres the error on it, within half an LSB
+xsh sc  nen th  vss sg13_lv_nmos w=0.3u l=0.13u
+xdh vdd en  th  vss sg13_lv_nmos w=0.3u l=0.13u
 
 * cascode, shared by every bit that is on
 * Its gate line vgc is ground-referenced and held by 1 pF, so sc is quiet at 10 MHz. vgc is one
@@ -59,6 +65,10 @@ xub_0 sc   vbn_dac ub1 vss sg13_lv_nmos w=0.3u l=40u
 xub_1 ub1  vbn_dac ub2 vss sg13_lv_nmos w=0.3u l=40u
 xub_2 ub2  vbn_dac ub3 vss sg13_lv_nmos w=0.3u l=40u
 xub_3 ub3  vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
+
+* half unit, two unit devices in series
+xuh_0 th  vbn_dac uh1 vss sg13_lv_nmos w=0.3u l=40u
+xuh_1 uh1 vbn_dac vss vss sg13_lv_nmos w=0.3u l=40u
 
 * unit sinks, 0.3u/40u
 * Strong inversion keeps the channel noise near half of 2qI (code 45 makes about 0.67 pA/rtHz, a

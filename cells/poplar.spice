@@ -6,7 +6,7 @@ xbias vdd vss ibias rst_n ref vbp vbn vbnc vbnc_r vbp_ped vbn_dac bias
 * one gate line and one load line for the TIA and its replica, so that their noise is common to
 * out and ref
 xcore vdd vss in out fb in_r ref fb_r vbp vbn vbnc vbp vbn vbnc_r core
-xdac  vdd vss in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped dac
+xdac  vdd vss in b0 b1 b2 b3 b4 b5 en vbn_dac vbp_ped dac
 * cmp = 1 when out is above ref: the DAC sinks too much, the bit under trial is cleared.
 xcmp  vdd vss out ref clk en cmp comparator
 xclamp vdd vss rst_n in out ref vbn clamp

@@ -813,7 +813,7 @@ def dac_deck(header, netlist, codes):
         f".include {ROOT}/benches/fixture.inc",
         "* no replica here: the reference output's capacitor sits on vdd",
         "xbias vdd 0 ibias rst_n vdd vbp vbn vbnc vbnc_r vbp_ped vbn_dac bias",
-        "xdac vdd 0 in b0 b1 b2 b3 b4 b5 vbn_dac vbp_ped dac",
+        "xdac vdd 0 in b0 b1 b2 b3 b4 b5 0 vbn_dac vbp_ped dac",
         "ein ins 0 xbias.wl 0 1",
         "vin in ins 0",
         "* no comparator drives the fixture's cmp pin here",

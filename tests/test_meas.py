@@ -456,3 +456,18 @@ def test_held_error_fails_on_another_code_or_no_file(tmp_path):
         held_error(path, 27)
     with pytest.raises(MeasError):
         held_error(str(tmp_path / "missing.raw"), 27)
+
+
+# the out-of-range flag's expected value
+
+def test_range_flag_expected_outside_the_range_asked_for():
+    from out_of_range import expected_flag
+    assert expected_flag(12e-6) and expected_flag(-3e-6)
+    assert not expected_flag(3e-6) and not expected_flag(-1.9e-6) and not expected_flag(5.9e-6)
+
+
+def test_range_flag_has_no_answer_between_the_range_and_the_reach():
+    from out_of_range import expected_flag
+    for idark in (8e-6, -2.5e-6):
+        with pytest.raises(MeasError):
+            expected_flag(idark)

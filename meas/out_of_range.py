@@ -7,11 +7,16 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from poplar_meas import MeasError, emit, find_plot, pin_code, read_raw, rise_time, run_dir  # noqa: E402
 
-# the DAC's range that the specification asks for: a dark current outside it must raise the flag
+# The DAC's range that the specification asks for, -2 to 6 uA, and the widest it reaches at any
+# corner (the dac bench: code 0 down to -2.7 uA, code 63 up to 11 uA). A current between the two
+# may or may not be nulled, so the bench has no answer for it.
 RANGE_A = (-2e-6, 6e-6)
+REACH_A = (-2.7e-6, 11e-6)
 
 
 def expected_flag(idark):
+    if REACH_A[0] <= idark < RANGE_A[0] or RANGE_A[1] < idark <= REACH_A[1]:
+        raise MeasError(f"{idark * 1e6:g} uA lies between the range asked for and the DAC's reach")
     return idark < RANGE_A[0] or idark > RANGE_A[1]
 
 
