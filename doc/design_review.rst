@@ -472,3 +472,103 @@ ran it on copies. The clamp was then changed for C1 and C2.
      - The clamp cell is not drawn yet; it must sit in a p+ ring to vss with an n-well ring to
        vdd between it and the wells.
      - not covered until the cell is drawn (the project's LU.b script then applies).
+
+Review of the calibration that holds
+------------------------------------
+
+Cases S17 to S25 were found by a review of 0d2e630 that ran the calibration past the moment the
+chain read it; T1, T2 and T4 by the review of the plan for the calibration, the modes and every
+block drawn. T3 and T5 belong to the modes and to the blocks still to be drawn, and stay open with
+them (signoff/pending: modes, layout-blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case
+     - severity
+     - fix
+     - test or run
+   * - S17
+     - The calibration drifts after done: the DAC reference filter (1 MOhm of rppd) carries the
+       sinks' gate leak, 19 nA at fast, and relaxes over about 20 us after rst_n's rise; settled
+       error 5.45 mV at fast at code 26.
+     - high
+     - No resistor on the DAC's reference: 128 diode copies at 25 uA take the leak (0.08 %) and
+       stand in for the filter's noise rejection; the bypass switches went with it.
+     - rows cal_error_settled, cal_drift and dac_reset_shift at every corner; filter_drop prints
+       the DC across every filter resistor with rst_n high and low; `make settling` follows 60 us.
+   * - S18
+     - Calibration figures were read before the circuit settled (err_mv 1.5 us after done, the
+       offset before calibration 150 ns after `out` left vdd, the mismatch rows likewise).
+     - high
+     - The chain takes operating points after its run at the code found and at code 0, with rst_n
+       high and the logic's pins held; every calibration row reads them.
+     - chain err_mv and err_precal_mv (rows cal_error, cal_error_mismatch, cal_error_settled);
+       the settling record's tail_to_op_mv.
+   * - S19
+     - A recalibration with the supply up ends one or two codes from the power-up code.
+     - high
+     - The second term is the pedestal's gate charge: the clamp lets `in` fall from above vdd at
+       rst_n's rise and the pedestal's units kick vbp_ped. The DAC's reference units now sit on a
+       line of their own (vbp_dr), which that kick does not reach.
+     - recal bench at 3 and 8 uA (rows recal_repeat, recal_forward_bias) at every corner.
+   * - S20
+     - Light beyond the DAC's range ends at code 63 with done high and nothing tells the user.
+     - medium
+     - Output range of rtl/sar.sv, high with done when the search ends at code 0 or 63.
+     - range bench at -3, 3 and 12 uA (row range_failures); the logic bench checks the flag.
+   * - S21
+     - The model is linear: a 30 uA step overshoots 10 to 11.6 % on transistors and 6.4 to 7.5 %
+       in the model.
+     - medium
+     - The stage is fitted at rest, 10 and 30 uA and its values follow the wells' level; a slow
+       pole-zero pair at out carries the lines' tail.
+     - model rows on overshoot and 1 % settling at 10 and 30 uA at every corner.
+   * - S22
+     - The model bench passed a failed fit; the comparator's offset, ref's loop and noise and the
+       supply current were defaults.
+     - medium
+     - Every fit raises when it does not converge; rows on each residual and on the fitted values'
+       ranges; the comparator offset, ref's loop and shared noise, and the supply current fitted.
+     - model rows; fault dac_full_scale_code caught by model_dac_fit.
+   * - S23
+     - The core's wells sit on bare substrate and its loops close outside the cell.
+     - medium
+     - A ptap ring around both pMOS rows with a tie in every gap between wells; fb and fb_r drawn
+       inside the core to within 2 um of the out and ref risers, so that both stay ports and the
+       top closes the gap.
+     - signoff/core.toml (DRC, LVS); every row on the new extraction; fb carries 18.4 fF and fb_r
+       19.2 fF in it.
+   * - S24
+     - Five MIMs of the bias cell exceed the kit's largest (MIM.g, 5,625 um2).
+     - low
+     - Split into units of at most 4,970 um2 in the schematic.
+     - the kit's DRC once the bias cell is drawn (layout-blocks in signoff/pending).
+   * - S25
+     - The datasheet said more than its runs.
+     - low
+     - Each line corrected from the named run or removed; the bandwidth at full scale and the
+       noise of `out` alone printed by tia_ac and tia_noise.
+     - read against the CI run that the datasheet names.
+   * - T1
+     - Feedback wires drawn inside the core would remove the loop benches' break.
+     - high
+     - Each wire stops 2 um short of its riser; fb and fb_r stay ports and cells/poplar.spice
+       closes the gap.
+     - tia_loop, replica_loop and tia_loop_fs on the extracted core at every corner, 0.5 to 3 pF,
+       beside tia_step.
+   * - T2
+     - Two clocks a trial overruns 2 us once the high-gain search adds trials.
+     - medium
+     - One-clock trials for bits 3 to 0 (the code set at the falling edge that takes cmp, strobed
+       half a clock later), two for bits 5 and 4: done 10.5 clocks after rst_n.
+     - chain cal_us at every corner; the logic bench counts the clocks of each trial and the
+       code's settling before its strobe.
+   * - T4
+     - A settled figure by a long transient would overrun CI.
+     - medium
+     - The settled error from the operating point at the code found in the same deck; a drift row;
+       60 us tails as a record outside CI.
+     - row cal_drift (4.23 mV at fast before the change); `make settling`.

@@ -264,6 +264,17 @@ density must be positive": the shorted dummy transistors make no noise at all. F
 output noise is zero over the whole sweep contributes zero; one that is zero at some frequencies
 only is still an error (tests in tests/test_meas.py).
 
+**Wells on bare substrate and loops closed outside the cell.** The MA wells' nearest p+ tie was
+30 to 40 um away and the gaps between wells were bare. Fix: a ring of 1 um ptap to vss around
+both pMOS rows and a tie in each of the 10 gaps a row, drawn by the script with one contact grid
+(the kit's ptap1 cells clashed with it where ties cross: Cnt.b and M1.b). No point of a well is
+now more than 6.4 um from a tie. A tie between the two pMOS rows was tried and taken out: it
+added 4.2 fF on in_r and 4 fF on ref. fb and fb_r are drawn inside the core (Metal5 and Metal4)
+to 2 um short of the out and ref risers, so that both stay ports for the loop benches and the
+top closes the gap; in the extraction they carry 18.4 and 19.2 fF, and `in` gains 5.3 fF. The
+cell is 278.0 x 65.1 um. Magic's extraction has no substrate resistance, so the ties change no
+simulated figure beyond the wire capacitance.
+
 ## Bias
 
 **Narrow mirror copies.** The pedestal reference was first fed by 1.25 uA and 2.5 uA sinks made as
@@ -422,6 +433,92 @@ values (gmb 1 uS to 1 S, ro 100 Ohm to 100 MOhm, rf 1 kOhm to 1 MOhm, each capac
 over several decades around the design's), and under the fault the model's bandwidth is 3.70 MHz
 against 3.67 MHz for the transistors, which the row misses.
 
+**A linear model.** A 30 uA step overshot 10.0 / 11.6 % on transistors and 6.4 / 7.5 % in the
+model (typ / slow), with 1 % settling 89 ns against 58 ns, while the AC curves agreed within
+0.3 %: gmb was constant. No row judged a fit's residual, so a response with an extra pole at
+15 MHz fitted within 0.3 % with co 12.5 pF, tau 6 ns and ro 1.27 kOhm. Fix: the stage is fitted
+again with 10 and 30 uA of light and its values follow the wells' rise between those levels;
+ref has the replica's loop and the shared lines' noise; the supply current and the comparator's
+offset are fitted; every least-squares fit raises when it does not converge, and rows hold each
+residual and count the fitted values outside their physical ranges.
+
+**The lines' slow tail.** The first large-signal model missed the 1 % settling of a 10 uA step
+by 25.7 % at typ and 24.4 % at fast: the transistors' `out` still moved by 0.2 to 0.3 % of the
+step for about 0.4 us, from MB's and MC's overlaps kicking the gate and cascode lines. Fix: a
+high-passed conductance at `out` (gslow over tslow, about 4 uS and 400 ns), fitted with the
+stage on the responses from 10 kHz. Settling then agrees within 0.6 % at 10 uA and 2.8 % at 30
+uA. The 10 uA row is sensitive by construction: the transistors' second ring peaks at 1.1 % of
+the step, just over the 1 % band. ro at 30 uA is held at the top of its range (1 MOhm), where the
+response no longer depends on it.
+
+**A planted slip that stopped the bench.** The first model fault (the DAC's sink added to the DC
+sweep's input current instead of taken off) stopped the bench in the clip fit, so its row had no
+value rather than a value over its limit. Fix: the fault is now the DAC's full-scale code written
+as 64, which the fixture wraps to code 0; model_dac_fit reads about 212 LSB at every corner.
+
+## Calibration
+
+Figures in this section are from `signoff sim signoff/poplar.toml BENCH --corner C --samples 0`,
+on the extracted core, unless a note names another run.
+
+**Figures read before the circuit settled.** The chain read its calibration error 1.5 us after
+done and the offset before calibration 150 ns after `out` left vdd, so neither was the settled
+figure, and the mismatch rows came from the same reading. Fix: the chain's deck takes two
+operating points after its transient, with rst_n high and the logic's pins held by the bench
+(benches/logic.inc's hold, 0 through the transient): one at the code found and one at code 0.
+The rows read those, and a row holds the drift from 0.2 to 0.3 us after done to the settled
+point. The settling bench (outside CI, `make settling`) follows the chain for 60 us after done
+and ends within 0.0002 mV of the operating point at typ. Before any change of the circuit
+(0d2e630's cells with the new benches) the settled error was 5.45 mV at fast (code 26; 1.21 mV
+at done, a drift of 4.23 mV) and 1.59 mV at slow (code 28; drift 0.46 mV); typ was not rerun
+(the review read 2.91 mV at code 27). The offset before calibration at code 0 is 61 to 75 mV
+against the 48 to 50 mV read early.
+
+**Gate leak through the DAC reference filter.** Before the change the filter_drop bench put
+vbn_dac 18.8 mV lower with rst_n high than with rst_n low at fast, and the dac bench moved code
+63 by 5.18 LSB between the two. The sinks' thin-oxide gates (about 800 um2) draw 19 nA through
+the 1 MOhm of rppd. Fix: no resistor on the line. The DAC reference is 128 diode copies of the
+unit sink at 25 uA, so the leak is 0.08 % of the reference, and the larger bank stands in for the
+filter's noise rejection (its current noise reaches the sinks divided by the square root of the
+copies). With 1 kOhm in place of the 1 MOhm and 32 copies the noise of out - ref at 100 kHz rose
+from 4.77 to 4.88 pA/rtHz at fast; with 64 copies 4.84, with 128 copies 4.80. The bypass switches
+went with the resistor. dac_reset_shift now reads at most 0.0024 LSB.
+
+**Gate line of the DAC kicked at rst_n's rise.** With the 128 copies fed from vbp_ped, the
+settling bench showed vbp_ped falling 6.5 mV at rst_n's rise and recovering over about 3 us, and
+vbn_dac following it by 7 mV; `out - ref` drifted 0.50 mV after done at typ, and a recalibration
+at fast with 8 uA of light ended one code from the power-up one (48, then 49). While rst_n is low
+the clamp holds `out` at vdd and `in` sits above it, so the pedestal's four units are in triode;
+at the release `in` falls by about 0.3 V and their gate charge pulls vbp_ped. The 40 reference
+units of the DAC had tripled the line's capacitance and slowed its recovery. This is the second
+term of the recalibration's code change that the review left unexplained (before any change: 26,
+then 27 at fast with 3 uA). Fix: the DAC's reference units on a line of their own (vbp_dr), fed by
+16 reference units at 10 uA through a copy of the reference mirror's sink. Drift after done is now
+0.04 mV at typ in the settling bench, and both calibrations end on the same code at 3 and 8 uA at
+every corner.
+
+**The price of the separate line.** vbp_ped's noise had reached the pedestal and the DAC in
+opposite senses, so that it cancelled in part; on separate lines the two reference noises add.
+The first separate line (8 units at 5 uA) put the noise band at fast to 5.05 pA/rtHz (limit 5). A
+longer sink for it (8 um) lowered the noise to 4.93 but moved the LSB from 178 to 246 nA across
+the corners, since its threshold no longer tracked the reference mirror's. The line now has 16
+units at 10 uA with a sink of the mirror's own geometry: 4.94 pA/rtHz at fast. The margin on the
+noise band at fast is 1.3 %, where it was 4.5 %. A shared line with a pedestal reference at 10 uA
+was measured too: 4.77 pA/rtHz and a drift of 0.39 mV at fast, but the recalibration at fast with
+8 uA again ended one code apart (2.35 mV), so it was not kept. A 1 MOhm filter on vbp_dr was
+tried once: the 40 pMOS units' gates leak 11 nA at fast, 11 mV across the resistor.
+
+**Quantisation error.** The search keeps a bit while `out` is below `ref`, so it ends on the code
+below the null and the settled error lies between zero and one LSB (2.1 mV at typ, 2.4 mV at
+fast): 2.13 mV at typ against the 3 mV row. Fix: half a unit in the DAC, dumped to vdd while en is
+high and sinking from `in` once the search ends, centres the error on the null. Settled error after the change: 0.12 / 0.22 / 0.54 mV (typ / slow
+/ fast), drift 0.09 / 0.07 / 0.11 mV, at 9102ea3.
+
+**Redirected comparisons in a control section.** The first settled-error deck compared the pins'
+levels with `>` in a `let`, which ngspice takes as output redirection: it wrote files named after
+the right-hand side and held the mean of the whole run, so one recalibration held code 48 where
+the pins carried 49. The post's check of the held code caught it. Fix: `gt` and `lt`.
+
 ## Logic
 
 **Logic power above its budget.** The flow's power report puts the search at 18.2 uW at the
@@ -449,3 +546,19 @@ and of the synchroniser (u_gate_sync in rtl/sar.sv), enabled while done is low, 
 there after done; while rst_n is low the synchroniser still runs, so that it can release. After
 done the logic draws 0.22 uW, u_gate_sync's clock pin and leakage (logic_idle_uw); while
 searching, 19.2 uW (logic_power_uw).
+
+**Two clocks a trial left no room for more trials.** Every trial took two clocks and done came
+15 clocks (1.42 us) after rst_n, which a search with more trials would overrun. Fix: bits 3 to 0
+step by at most 17 mV at `out` and settle within half a clock (in the slow chain `out - ref` at
+their strobes was within 0.1 mV of its value 10 ns earlier), so they are one-clock trials: the
+next code is set at the falling edge that takes `cmp` and strobed at the next rising edge. Bits 5
+and 4 keep a whole clock and a half. Every search register now switches at falling edges, and the
+search's clock gate opens on the synchroniser's first stage, which saves one clock. done comes
+10.5 clocks after rst_n (0.97 us in the chain at every corner). The flow's searching power rose
+from 19.2 to 24.7 uW; after done it is 0.21 uW. The range flag (high with done at code 0 or 63)
+cannot tell a null within the last LSB from one beyond it, so a dark current within one LSB of
+either end raises it too.
+
+**A figure printed after a failed compile.** benches/sar_sim.sh printed the other Icarus bench's
+`failures = 0` when one bench failed to compile (the script still exited 1). Fix: a compile
+failure withholds that bench's figures.
