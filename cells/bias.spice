@@ -103,14 +103,11 @@ xcrf3 ref   vdd   cap_cmim w=57.75u l=57.75u
 xcrf4 ref   vdd   cap_cmim w=57.75u l=57.75u
 
 * dac reference, 128 copies of the unit sink at 25 uA
-* No resistor between the diodes and the sinks' gates: the gates leak up to 19 nA at ff, 1.32 V,
-* 85 C, which across the 1 MOhm filter that stood here moved every sink by two codes after the
-* search. The leak now comes out of 25 uA (0.08 %). The larger bank takes the place of the
-* filter for noise: its current noise reaches the sinks divided by the square root of the copies.
-* The current comes from 40 pedestal units on a line of their own, vbp_dr, cascoded like the
-* pedestal reference. Fed from vpm it moved by 37 % per volt of vdd at typ, since xmn1 has no
-* cascode, and the DAC with it. On vbp_ped it took the kick that the pedestal's gates get when the
-* clamp lets `in` fall from vdd at rst_n's rise (7 mV, recovering over 3 us), and the sinks with it.
+* No filter resistor: the sinks' gates leak up to 19 nA (ff, 1.32 V, 85 C), which across 1 MOhm
+* moved every sink by two codes after the search. The large bank keeps the leak at 0.08 % and its
+* own noise low. Its 40 pedestal units sit on a line of their own (vbp_dr), not on vbp_ped, which
+* the pedestal's gates kick when `in` falls from vdd at rst_n's rise, and not on vpm, which
+* follows vdd since xmn1 has no cascode.
 xmpd1 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
 xmpd2 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
 xmpd3 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
@@ -120,7 +117,7 @@ xmpd6 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
 xmpd7 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
 xmpd8 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
 xmpd9 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
-xmpd10 pdd   vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
+xmpd10 pdd  vbp_dr  vdd vdd  sg13_lv_pmos w=20u l=16u ng=4
 xmpdc vbn_dac vcg pdd vdd  sg13_lv_pmos w=80u l=1u ng=40
 xcfd1 vbn_dac vss cap_cmim w=70.71u l=70.71u
 xcfd2 vbn_dac vss cap_cmim w=70.71u l=70.71u

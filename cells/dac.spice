@@ -1,6 +1,6 @@
 * poplar-sense dac: 6-bit binary-weighted steered nMOS current dac with its opposing pMOS pedestal
-* Hand-written. The net sink from `in` runs from about -2.6 uA (code 0, the pedestal alone) to
-* about +9.7 uA (code 63), so offsets of either sign can be nulled.
+* Hand-written. The net sink from `in` runs from about -2.4 uA (code 0, the pedestal alone) to
+* about +10 uA (code 63), so offsets of either sign can be nulled.
 * The bias cell feeds vbn_dac from 128 diode-connected copies of the unit sink and vbp_ped from a
 * pedestal unit whose drain is held at the level of `in`. Nothing here draws DC from either line.
 
