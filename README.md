@@ -144,7 +144,7 @@ empty HOME, 2026-12-24, 24 min 37 s while the settling and power-up records ran 
 tests passed; `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, the extracted netlist,
 core_bandwidth, the layout fault caught) and `signoff run signoff/poplar.toml` SIGNOFF OPEN (66 of
 69 rows met, the three open rows on the list of open items; the six planted faults caught). The
-commits after 9102ea3 change only documents, plots and records.
+commits after 9102ea3 change only documents, plots, records and comments.
 
 The open items, listed in signoff/pending with their best figures and attempts, are the wells'
 forward bias on a 100 us supply ramp (between vdd = 0.40 and 0.50 V no switch on the supply
