@@ -12,7 +12,7 @@ ipd   vdd in dc 3u
 cpd   in vdd 2p
 * clock, 10 MHz, 1 ns edges, the first rising edge at 20 ns; rst_n low, rising at 1 us with a
 * 1 ns edge. Both reach their pins through kit buffers, as from the microcontroller's cells, on a
-* supply of their own (vdrv), so that idd_ua counts the IP alone.
+* supply of their own (vdrv).
 vdrv  vdrv 0 {vdd}
 vclk  clks 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
 vrst  rstw 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -42,15 +42,4 @@ set tcode = 60u
 set settled = settling_settled.raw
 .endc
 .include benches/settle.ctl
-* and at code 0, the offset before calibration
-.control
-alter vf0 dc = 0
-alter vf1 dc = 0
-alter vf2 dc = 0
-alter vf3 dc = 0
-alter vf4 dc = 0
-alter vf5 dc = 0
-op
-write settling_code0.raw v(out) v(ref) v(in) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
-.endc
 .end

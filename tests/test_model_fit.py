@@ -180,6 +180,17 @@ def _clip_stage(**clamp):
 
 CLAMP = {"vclamp": 0.85, "gclamp": 0.8e-3, "clamp_width": 0.028}
 
+# the model named "known" at code 0 with clk and en low, for the decks that run the Verilog-A itself
+KNOWN_INSTANCE = """vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+vb5 b5 0 0
+vclk clk 0 0
+ven en 0 0
+nm vdd 0 in out ref clk en b0 b1 b2 b3 b4 b5 cmp known"""
+
 
 def test_out_level_by_hand():
     p = _clip_stage()
@@ -698,15 +709,7 @@ pre_osdi {osdi}
 vdd vdd 0 1.2
 ipd vdd in dc 0 ac 0
 iref ref 0 dc 0 ac 1
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
-vb4 b4 0 0
-vb5 b5 0 0
-vclk clk 0 0
-ven en 0 0
-nm vdd 0 in out ref clk en b0 b1 b2 b3 b4 b5 cmp known
+{KNOWN_INSTANCE}
 {card}
 clr ref 0 0.5p
 .control
@@ -764,15 +767,7 @@ pre_osdi {osdi}
 vdd vdd 0 1.2
 ipd vdd in dc 0 ac 1
 cpd in vdd 2p
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
-vb4 b4 0 0
-vb5 b5 0 0
-vclk clk 0 0
-ven en 0 0
-nm vdd 0 in out ref clk en b0 b1 b2 b3 b4 b5 cmp known
+{KNOWN_INSTANCE}
 {card}
 cl out 0 0.5p
 .control
