@@ -78,7 +78,8 @@ $(MODEL_OSDI): model/poplar.va
 crossings: setup
 	$(PYTHON) design/record.py crossings --out doc/crossings.md
 
-# Calibration after 1 us and 100 us supply ramps, rst_n at its earliest allowed rise.
+# Start-up and calibration after 1 us and 100 us supply ramps, ibias from either bench source,
+# rst_n at its earliest allowed rise.
 powerup: setup
 	$(PYTHON) design/record.py powerup --out doc/powerup.md
 

@@ -2,15 +2,14 @@ poplar-sense powerup: calibration after a supply ramp, rst_n at its earliest all
 .include cells/poplar.spice
 
 .param tramp = 1u
+.param ibias_mirror = 0
+* 1: ibias from a pMOS mirror on vdd, 0: from a current rising with vdd (benches/ibias_ramp.inc)
+.param ibias_src = {ibias_mirror}
 .param trst = {0.9*tramp + 10u}
 * the run's end, in seconds, as a node voltage for the control section
 vtend tend 0 {trst + 2.6u}
 vdd   vdd 0 pwl(0 0 {tramp} {vdd})
-* ibias from a source on the same supply: it can't drive the pin above vdd while the bias cell
-* can't yet take 10 uA, as an ideal source with 10 MOhm beside it would
-vibs  ibs 0 pwl(0 0 {tramp} 10u)
-bib   vdd ibias i = v(ibs) * (1 - exp(-max(v(vdd) - v(ibias), 0) / 25m))
-rib   ibias 0 10meg
+.include benches/ibias_ramp.inc
 ipd   vdd in pwl(0 0 {tramp} 3u)
 cpd   in vdd 2p
 

@@ -12,8 +12,8 @@ PLANS = {
     "crossings": [(bench, corner, None) for corner in CROSSINGS
                   for bench in ["tia_ac", "tia_loop", "tia_loop_fs", "tia_step", "replica_loop", "tia_noise",
                                 "tia_pulse", "tia_fwd", "tia_op", "dac", "comparator", "startup", "tia_overload", "supply"]],
-    "powerup": [("powerup", corner, f"tramp={ramp}") for corner in ["typ", "slow", "fast"]
-                for ramp in ["1u", "100u"]],
+    "powerup": [(bench, corner, f"tramp={ramp} ibias_mirror={source}") for bench in ["startup", "powerup"]
+                for corner in ["typ", "slow", "fast"] for ramp in ["1u", "100u"] for source in ["0", "1"]],
     "linearity": [("dac_sweep", corner, None) for corner in ["typ", "slow", "fast"]],
     "settling": [("settling", corner, None) for corner in ["typ", "slow", "fast"]],
     "calibration": [("model", "typ", f"search_start={start}u search_step=40n search_cases=64")
@@ -26,7 +26,7 @@ SCHEMATIC_ONLY = {"tia_op"}
 SCHEMATIC_PLANS = {"schematic"}
 TITLES = {
     "crossings": "Crossings",
-    "powerup": "Power-up",
+    "powerup": "Start-up and power-up",
     "linearity": "DAC linearity",
     "settling": "Settling after calibration",
     "calibration": "Calibration against the model",
@@ -53,9 +53,13 @@ ABOUT = {
                 "after done, beside the operating point at the code found that the chain's settled rows read "
                 "(tail_to_op_mv is their difference at the run's end), and how far the DAC's and the "
                 "pedestal's lines, the load line and the gate line move after done.",
-    "powerup": "The supply, ibias and the 3 uA dark current ramp up from zero in 1 us or 100 us; rst_n "
-               "rises 10 us after the supply reaches 90 %, the earliest rise that the datasheet allows, and "
-               "the 10 MHz clock starts 0.5 us before it. The search then runs on the extracted core.",
+    "powerup": "The supply and the 3 uA dark current ramp up from zero in 1 us or 100 us. ibias comes from "
+               "one of two sources on the same supply (benches/ibias_ramp.inc): ibias_mirror=0, a current "
+               "rising in proportion to vdd from 0 V to 10 uA at the ramp's end; ibias_mirror=1, a pMOS "
+               "mirror on vdd, which passes nothing until vdd clears a pMOS threshold. The startup bench "
+               "holds rst_n low; in the powerup bench rst_n rises 10 us after the supply reaches 90 %, the "
+               "earliest rise that the datasheet allows, and the 10 MHz clock starts 0.5 us before it, so "
+               "the search runs. The core is the extracted one.",
 }
 
 
