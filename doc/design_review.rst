@@ -572,3 +572,21 @@ them (signoff/pending: modes, layout-blocks).
      - The settled error from the operating point at the code found in the same deck; a drift row;
        60 us tails as a record outside CI.
      - row cal_drift (4.23 mV at fast before the change); `make settling`.
+
+Review of the start-up source
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - case
+     - severity
+     - fix
+     - test or run
+   * - S26
+     - The start-up misses came from an ibias source the datasheet never named.
+     - low
+     - Benches take a pMOS mirror too; datasheet names it.
+     - rows startup_forward_bias_mirror, powerup_forward_bias_mirror, startup_mirror.

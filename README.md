@@ -105,7 +105,10 @@ The project's own rows (signoff/poplar.toml and signoff/core.toml), from the sam
 | whole loop's margin from 1 uA steps at 3 and 32 uA, Cpd 0.5-3 pF (tia_step, whole_loop_margin) | >= 45 deg | 53.0 (slow, 0.5 pF) | extracted | met |
 | loop margin at full scale, Cpd 0.5-3 pF (tia_loop_fs, phase_margin_full_scale) | >= 45 deg | 54.6 (slow, 0.5 pF) | extracted | met |
 | transimpedance kept, bandwidth kept, supply current kept (tia_ac, chain) | >= 80.5 dBOhm; >= 16.8 MHz; <= 413 uA | 80.81 (fast); 19.76 (typ); 395 | extracted | met |
-| vdd - in and vdd - in_r from the supply's rise, rst_n low, 1 us ramps (startup, startup_forward_bias) | <= 0.35 V | 0.180 (slow) | extracted | met |
+| vdd - in and vdd - in_r from the supply's rise, rst_n low, ibias from a pMOS mirror on vdd, 1 and 100 us ramps (startup, startup_forward_bias_mirror) | <= 0.35 V | 0.251 (slow, 1 us); 0.219 (fast, 100 us) | extracted | met |
+| the same through the search after rst_n's earliest rise (powerup, powerup_forward_bias_mirror) | <= 0.35 V | 0.251 (slow, 1 us); 0.229 (slow, 100 us) | extracted | met |
+| start-up settling with the mirror, 1 and 100 us ramps (startup, startup_mirror) | <= 10 us | 4.42 (slow, 1 us); 9.94 (fast, 100 us) | extracted | met |
+| vdd - in and vdd - in_r from the supply's rise, rst_n low, ibias rising with vdd from 0 V, 1 us ramps (startup, startup_forward_bias) | <= 0.35 V | 0.180 (slow) | extracted | met |
 | the same, 100 us ramps | <= 0.35 V | 0.476 (slow); 0.370 (typ) | extracted | open |
 | the same through the search after rst_n's earliest rise, 1 us ramps (powerup, powerup_forward_bias) | <= 0.35 V | 0.227 (slow) | extracted | met |
 | the same, 100 us ramps | <= 0.35 V | 0.476 (slow); 0.370 (typ) | extracted | open |
@@ -122,7 +125,7 @@ The project's own rows (signoff/poplar.toml and signoff/core.toml), from the sam
 | model rows: fit residuals (stage, levels, noise, clip, DAC, ref, shared noise), values out of range | each its own; 0 | all met; 0 | model | met |
 | the search against the model just fitted, calibrations failed (model, search_model_failures) | 0 | 0 of 9 | model | met |
 | power of the routed logic after done, typical Liberty (sar_flow, logic_idle_power) | <= 0.6 uW | 0.213 uW | routed logic | met |
-| bandwidth, signoff/core.toml on the core alone (tia_ac) | >= 10 MHz | 19.73 MHz (typ) | extracted | met |
+| bandwidth, signoff/core.toml on the core alone (tia_ac) | >= 10 MHz | 19.76 MHz (typ) | extracted | met |
 
 The margins that are thin: the noise band has 1.3 % at fast, down from 4.5 %, since the DAC's
 reference line no longer shares its noise with the pedestal's (design notes, Calibration); the
@@ -139,23 +142,34 @@ and the wide-line spacing of Metal1 to Metal5 and TopMetal2) hold on it. The bia
 and clamp cells are not drawn; the bias cell's capacitors are split into MIMs within the kit's
 largest (5,625 um2) for when it is.
 
-Run: `.ci/run` on a clean clone of commit 9102ea3 with the shared documents beside it and an
-empty HOME, 2026-12-24, 24 min 37 s while the settling and power-up records ran beside it: 134
-tests passed; `signoff run signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, the extracted netlist,
-core_bandwidth, the layout fault caught) and `signoff run signoff/poplar.toml` SIGNOFF OPEN (66 of
-69 rows met, the three open rows on the list of open items; the six planted faults caught). The
-commits after 9102ea3 change only documents, plots, records and comments.
+Run: `.ci/run` on a clean clone of commit 0821372 with the shared documents beside it and an
+empty HOME, 2026-12-25, 59 min 23 s while the power-up record ran beside it: 134 tests passed;
+`signoff run signoff/core.toml` ended SIGNOFF PASS (DRC, LVS, the extracted netlist,
+core_bandwidth, the layout fault caught) and `signoff run signoff/poplar.toml` SIGNOFF OPEN (69 of
+72 rows met, the three open rows on the list of open items; the six planted faults caught). The
+circuit is that of 9102ea3: 0821372 adds the start-up benches' second ibias source and its three
+rows. Every figure in the tables above was compared with this run's values and matches it; the
+core alone's bandwidth, 19.73 MHz in the README of 9102ea3, is 19.76 MHz here. The commits after
+0821372 change only documents and records.
 
 The open items, listed in signoff/pending with their best figures and attempts, are the wells'
-forward bias on a 100 us supply ramp (between vdd = 0.40 and 0.50 V no switch on the supply
-conducts while the loads' mirrors do), the shift of `ref` in overload at slow, the modes (high
+forward bias on a 100 us supply ramp with ibias from a current that rises with vdd from 0 V
+(between vdd = 0.40 and 0.50 V it passes 4 to 5 uA, no switch on the supply conducts, and the
+loads' mirrors do; from a pMOS mirror on vdd, the source that the datasheet's start-up figures
+assume, the same rows are met), the shift of `ref` in overload at slow, the modes (high
 gain and power-down) and the undrawn blocks. doc/design_review.rst holds every case of the reviews
 with the row or run that covers it, and doc/design-notes.md each design failure met.
 
 Records outside CI, each written by `design/record.py` at a clean commit named in its header:
 `doc/settling.md` (`make settling`: the chain followed for 60 us after done at the three corners,
-out - ref 55 us after done within 0.0002 mV of the operating point that CI reads, a drift of 0.07 to 0.11 mV from done, and the DAC's and the pedestal's lines within 0.08 mV of their level at done), `doc/powerup.md` (`make powerup`: calibration after 1 us and 100 us supply
-ramps, rst_n 10 us after the supply reaches 90 %, at the chain's codes at every corner with a settled error of at most 0.53 mV; the 100 us forward-bias rows missed at typ and slow as in CI) and `doc/linearity.md` (`make
+out - ref 55 us after done within 0.0002 mV of the operating point that CI reads, a drift of 0.07 to 0.11 mV from done, and the DAC's and the pedestal's lines within 0.08 mV of their level at done), `doc/powerup.md` (`make powerup`, at 0821372: the start-up and power-up benches
+after 1 us and 100 us supply ramps with ibias from each of the two sources, rst_n 10 us after the
+supply reaches 90 % in the power-up bench; the search ends at the chain's codes at every corner with
+either source, with an error of at most 0.53 mV from the rising current and 1.10 mV from the
+mirror, whose output differs a little from 10 uA. `signoff sim` judges every row that reads a
+bench's figure at the run's own settings, so the record also lists the mirror's rows and the
+start-up settling row as missed in the runs with the rising current at 100 us; those misses are the
+rising current's, as in CI's open rows) and `doc/linearity.md` (`make
 linearity`: the DAC at every code, an LSB of 190.8 to 213.6 nA, DNL at most 0.022 LSB and INL 0.064 LSB). `doc/crossings.md` (`make crossings`, 98
 runs at 43bf146), `doc/calibration.md` (`make calibration`, at 0c526c8) and `doc/schematic.md`
 (`make schematic`, before the gate lines were rebuilt) were written on earlier circuits and are not

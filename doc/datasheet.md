@@ -2,7 +2,8 @@
 
 poplar-sense is a self-calibrating photodiode transimpedance front end on IHP SG13G2 for the
 optical-sensing port of a low-power microcontroller. It gives at least 80 dBOhm over 19.8 to
-20.4 MHz from one supply of 1.0 to 1.32 V, and at every power-up it nulls the photodiode's dark
+20.4 MHz at the typical, slow and fast corners (15.25 MHz at full scale at ss, 1.0 V, 85 C) from
+one supply of 1.0 to 1.32 V, and at every power-up it nulls the photodiode's dark
 current and its own offset against a replica, so that the output rests on the reference level.
 
 The input stage is a body-driven composite cascode, the technique of "Performance Evaluation of
@@ -28,7 +29,7 @@ diode-connected replica of the pair in the bias cell, whose node is the shared g
 | in | analog input | vdd | photodiode anode; photocurrent and dark current flow into `in`, which rests at vdd - Vf |
 | out | analog output | vdd | rests on `ref` after calibration and falls by the transimpedance times the photocurrent |
 | ref | analog output | vdd | the replica's output, the zero-signal level, with 20 pF to vdd inside; read `out` against it |
-| ibias | bias input | vdd | 10 uA flowing into the pin |
+| ibias | bias input | vdd | 10 uA flowing into the pin, from a source that passes no current while vdd is below about 0.5 V, such as a pMOS mirror on vdd; the start-up figures assume such a mirror (Power-up and calibration) |
 | clk | digital input | vdd | 10 MHz |
 | rst_n | digital input | vdd | low holds the search at code 0, bypasses the load line's filter and holds out and ref at vdd; its rise starts calibration |
 | done | digital output | vdd | high once the code is found and held |
@@ -55,14 +56,26 @@ operation.
 
 rst_n must be held low while the supply comes up, and may rise 10 us after vdd reaches 90 % of its
 value. While rst_n is low, a kit-MOS switch shorts the 1 MOhm resistor of the load line's filter,
-so the bias lines settle within 3.5 to 4.4 us of a 1 us ramp over the corners (startup), and the
-clamp cell holds `out` and `ref` at vdd. The DAC's reference has no filter resistor and needs no
-bypass. The gate line starts at vdd with the supply, so without the
-clamp the loads would pull `out` down and Rf would pull the input wells 0.8 V below vdd. With it
-the wells follow `out` through Rf and stay within 0.19 V of vdd on a 1 us ramp. On a 100 us ramp
-they fall to vss for about 5 us while vdd passes 0.40 to 0.50 V at slow, where no switch on the
-supply conducts yet but the loads' mirrors do: 0.47 V below vdd at slow and 0.37 V at typ, against
-the project's 0.35 V (listed as open). Calibration before the earliest rst_n rise is not promised.
+and the clamp cell holds `out` and `ref` at vdd. The DAC's reference has no filter resistor and
+needs no bypass. The gate line starts at vdd with the supply, so without the clamp the loads would
+pull `out` down and Rf would pull the input wells 0.8 V below vdd. With it the wells follow `out`
+through Rf.
+
+The start-up figures assume ibias from a pMOS mirror on vdd: two sg13_lv_pmos of w = 8 um,
+l = 2 um, ng = 2, one diode-connected with a 10 uA reference (scaled by min(1, vdd / 0.8 V)), the
+other driving the pin. It passes nothing until vdd clears a pMOS threshold, so the loads stay off
+until the clamp's switches conduct. With it the bias lines settle within 3.4 to 4.4 us of a 1 us
+ramp over the corners, and from the supply's first rise through the search after rst_n's earliest
+rise the wells stay within 0.26 V of vdd on 1 us ramps and within 0.23 V on 100 us ramps (the
+rest level after the search is about 0.22 V); on a 100 us ramp the start-up alone, rst_n low,
+leaves them within 0.07 V at typ, 0.05 V at slow and 0.22 V at fast (startup and powerup benches,
+rows startup_forward_bias_mirror, powerup_forward_bias_mirror and startup_mirror, in the CI run
+named under Electrical characteristics and the power-up record). A source that passes
+current while vdd is below about 0.5 V turns the loads' mirrors on before any switch on the supply
+conducts: from a current rising in proportion to vdd from 0 V to 10 uA, the wells stay within
+0.19 V of vdd on a 1 us ramp with rst_n low, but on a 100 us ramp they fall to vss for about 5 us while vdd passes
+0.40 to 0.50 V and reach 0.476 V below vdd at slow and 0.370 V at typ, against the project's
+0.35 V (listed as open). Calibration before the earliest rst_n rise is not promised.
 
 At the rise of rst_n `out` and `ref` fall from vdd to their rest levels, so the loops settle from
 the reverse-biased side of the wells, and the search runs on the clock behind a two-flop
@@ -73,8 +86,9 @@ steps at `out` are at most 17 mV. done rises 10.5 clocks after rst_n (0.97 us in
 every corner). The search ends on the code below the null, and half a DAC unit, dumped to vdd
 while the comparator is enabled, joins at done, so that the error is centred on the null within
 half an LSB. A dark current beyond the DAC's range ends at code 0 or 63 with done and range high.
-The power-up bench ramps the supply in 1 us and in 100 us with rst_n at its earliest rise: at
-every corner the search ends at the code of the whole-circuit run (power-up record, doc/powerup.md).
+The power-up bench ramps the supply in 1 us and in 100 us with rst_n at its earliest rise: with
+either source of ibias, at every corner the search ends at the code of the whole-circuit run
+(power-up record, doc/powerup.md).
 A second calibration (rst_n low for 1 us with the supply up) ends at the same code as the first at
 3 and 8 uA and every corner (recal bench).
 
@@ -147,7 +161,9 @@ project's 3 mV (listed as open). Without the clamp `ref` moved 14.5 mV at typ an
 
 On silicon the first checks follow the order a bench would take.
 
-1. ibias: 10 uA flowing into the pin, from a source that can hold it within the supply.
+1. ibias: 10 uA flowing into the pin, from a source that can hold it within the supply and that
+   passes no current while vdd is below about 0.5 V, such as a pMOS mirror on vdd; the start-up
+   figures assume one (Power-up and calibration).
 2. Reset levels: with rst_n low, `out` and `ref` sit at vdd and `in` within about 0.1 V of vdd.
 3. Rest levels: after rst_n rises and done follows 0.97 us later, `in` and `ref` sit about 0.21 V
    below vdd and `out - ref` within a millivolt of zero with the dark current flowing. The supply
@@ -188,10 +204,14 @@ worst extracted value against the limit.
 | calibration error, 20 mismatch samples, slow, -40 and 85 C (mV) | <= 20 | 0.32 | | 3.22 | 16.8 mV |
 | calibration time (us) | <= 2 | 0.97 | 0.97 | 0.97 | 1.03 us |
 | supply current after calibration, 1.2 V, typ (uA) | <= 500 | | 395 + 0.2 | | 105 uA |
-| start-up settling, 1 us ramp (us) | <= 10 | 3.54 | 4.04 | 4.39 | 5.6 us |
+| start-up settling, 1 us ramp, ibias rising with vdd from 0 V (us) | <= 10 | 3.54 | 4.04 | 4.39 | 5.6 us |
+| start-up settling, ibias from a pMOS mirror, 1 us ramp (us) | <= 10 | 3.38 | 3.95 | 4.42 | 5.58 us |
+| the same, 100 us ramp: the ramp's last 10 us less its last millivolt (us) | <= 10 | 9.90 | 9.92 | 9.94 | 0.06 us |
 | offset before calibration, settled at code 0 (mV, reported only) | | 61.3 | 66.4 | 73.3 | |
 | shift of ref under a 30 uA pulse (mV) | <= 3 | 1.39 | 1.64 | 2.04 | 0.96 mV |
-| vdd - in and vdd - in_r from the supply's rise, 1 us ramps (V) | <= 0.35 | 0.071 | 0.221 | 0.227 | 0.123 V |
+| vdd - in and vdd - in_r from the supply's rise, ibias from a pMOS mirror, 1 us ramps (V) | <= 0.35 | 0.222 | 0.224 | 0.251 | 0.099 V |
+| the same, 100 us ramps (V) | <= 0.35 | 0.220 | 0.222 | 0.229 | 0.121 V |
+| the same, ibias rising with vdd from 0 V, 1 us ramps (V) | <= 0.35 | 0.217 | 0.221 | 0.227 | 0.123 V |
 | the same, 100 us ramps (V) | <= 0.35 | 0.221 | 0.370 | 0.476 | missed |
 | rejection of vdd by out - ref, 1 kHz to 100 kHz, Cpd 0.5 to 3 pF (dB) | >= 30 | 44.5 | 47.8 (2 pF) | 50.3 | 14.5 dB |
 | the same at 10 MHz (dB) | >= 12 | 21.2 | 30.7 (2 pF) | 31.4 | 9.2 dB |
@@ -215,7 +235,9 @@ ss, 1.0 V, 85 C, a crossing outside the CI corners, is 15.25 MHz against 18.38 M
 rest (`signoff sim design/design.toml tia_ac --corner slow_hot` at 9102ea3, extracted core). The 20 MHz
 stretch is missed by 0.24 MHz at typ.
 
-Run: `.ci/run` on a clean clone of commit 9102ea3, 2026-12-24 (the README's results). The
+Run: `.ci/run` on a clean clone of commit 0821372, 2026-12-25 (the README's results; the
+circuit is that of 9102ea3, and every figure of the table above was compared with this run and
+matches it). The
 crossings (slow and hot, fast and cold, fast at 1.0 V, passives against transistors) in
 doc/crossings.md were recorded at 43bf146, before the DAC's reference changed, and were not rerun.
 

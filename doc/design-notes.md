@@ -378,6 +378,19 @@ current source with 10 MOhm beside it, which lifted the pin to 1.9 V while the b
 yet take 10 uA on a slow ramp. A source on the same supply can't, so both benches now feed ibias
 from a source that runs out of compliance at vdd.
 
+**The slow ramp's miss came from the benches' source.** (`signoff sim signoff/poplar.toml startup`
+and `powerup` with ibias_mirror=1 at typ, slow and fast, 1 and 100 us ramps.) The source above
+rises in proportion to vdd from 0 V, so it passes 4 to 5 uA while vdd passes 0.40 to 0.50 V, where
+no pMOS on the supply conducts yet, and that current turns the loads' mirrors on while the clamp's
+switches are still off. From a pMOS mirror on vdd (two sg13_lv_pmos, w = 8 um, l = 2 um, ng = 2,
+the diode's 10 uA scaled by min(1, vdd / 0.8 V)) nothing flows until vdd clears a pMOS threshold:
+on a 100 us ramp the start-up bench's largest vdd - in_r is 0.071 V at typ, 0.050 V at slow and
+0.219 V at fast, and on a 1 us ramp 0.251 V at slow as the lines settle after it; the search after
+the earliest rst_n rise ends at codes 27 / 28 / 26 as before. Kept: both sources in both benches
+(benches/ibias_ramp.inc). The mirror's rows gate; the other source's misses stay listed
+(signoff/pending), and the datasheet names the source that its start-up figures assume. No
+circuit change.
+
 **An operating point lost at slow.** (`signoff run signoff/poplar.toml`, replica_loop at
 slow.) With the clamp and the DAC's new reference in, one of the search's operating points in the
 replica loop bench stopped on 'timestep too small' with trouble at ibias, after gmin and source
